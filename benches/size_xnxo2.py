@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-# ----------------------------------------------------------------------------
-# size_xnxo2.py
-# Width sweep and verification of zc_xnxo2_1
-# ----------------------------------------------------------------------------
+# =============================================================================
+# benches/size_xnxo2.py  width sweep and verification of zc_xnxo2_1
+# =============================================================================
 
 import argparse
 import itertools
@@ -28,9 +27,7 @@ RUNS = ROOT / "build" / "sizing"
 KIT = "ihp-sg13g2"
 
 
-# ============================================================================
-# Corners, stimulus and limits
-# ============================================================================
+# -- Corners, stimulus and limits ----------------------------------------------
 
 @dataclass(frozen=True)
 class Corner:
@@ -76,6 +73,9 @@ FUNCTIONS = {
 }
 
 # Width grid in nm
+# The grid stops near the kit's widest single-finger devices (0.74 to 0.88 um
+# nMOS, 1.12 um pMOS), so every point can be drawn in one row strip. None
+# gives the inverter the pass devices' widths.
 PASS_N    = tuple(range(300, 801, 100))
 PASS_P    = tuple(range(420, 1121, 100))
 INVERTERS = ((420, 640), (550, 840), (740, 1120), None)
@@ -88,7 +88,7 @@ NGSPICE_FAULTS = (
     re.compile(r"singular matrix", re.IGNORECASE),
     re.compile(r"could not find", re.IGNORECASE),
 )
-MEASURE_LINE = re.compile(r"^\s*(k\d+_\w+)\s*=\s*(\S+)")
+MEASURE_LINE = re.compile(r"^\s*(k\d+_\w+)\s*=\s*(\S+)", re.IGNORECASE)
 OWN_NAME = re.compile(r"^\s*k\d+_", re.IGNORECASE)
 
 
@@ -96,12 +96,12 @@ class BenchError(Exception):
     pass
 
 
-# ============================================================================
-# Netlists
-# ============================================================================
+# -- Netlists ------------------------------------------------------------------
 
 DEVICE_LINE = re.compile(r"^(M\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$", re.IGNORECASE)
 WIDTH_FIELD = re.compile(r"\bw=([0-9.]+)([nu])", re.IGNORECASE)
+LENGTH_FIELD = re.compile(r"\bl=(130(\.0*)?n|0?\.13(0*)?u)(\s|$)", re.IGNORECASE)
+MINIMUM_WIDTH = {"sg13_lv_nmos": 300, "sg13_lv_pmos": 300}
 
 
 @dataclass(frozen=True)
@@ -185,9 +185,7 @@ def kit_cdl():
     return kit_file("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
 
 
-# ============================================================================
-# Sizing family
-# ============================================================================
+# -- Sizing family -------------------------------------------------------------
 
 @dataclass(frozen=True, order=True)
 class Sizing:
@@ -213,6 +211,15 @@ class Sizing:
 
 
 def sizing_of(subckt):
+    for device in subckt.devices:
+        model = "sg13_lv_nmos" if device.name.upper().startswith("MN") else "sg13_lv_pmos"
+        if device.model != model:
+            raise BenchError(f"{subckt.name}: {device.name} is {device.model}, not {model}")
+        if not LENGTH_FIELD.search(device.parameters):
+            raise BenchError(f"{subckt.name}: {device.name} is not drawn at l=130n")
+        if device.width_nm % 10 or device.width_nm < MINIMUM_WIDTH[model]:
+            raise BenchError(f"{subckt.name}: {device.name} width {device.width_nm} nm is off grid or too narrow")
+
     widths = {device.name.upper(): device.width_nm for device in subckt.devices}
     expected = set(Sizing(0, 0, 0, 0).widths())
     if set(widths) != expected:
@@ -234,9 +241,7 @@ def sweep_grid(budget_nm):
     return grid
 
 
-# ============================================================================
-# Walk and measures
-# ============================================================================
+# -- Walk and measures ---------------------------------------------------------
 
 @dataclass(frozen=True)
 class Edge:
@@ -373,10 +378,10 @@ def walk_deck(corner, subckts, copies, edges):
     return fill(WALK_DECK, fields), measure_names(measures)
 
 
-def check_deck(corner, subckt_text, copy_maker, edges):
+def check_deck(corner, cell, edges):
     sources, instances, measures = [], [], []
     for edge in edges:
-        copy = copy_maker(edge.number)
+        copy = Copy(edge.number, cell.name, cell.ports, XNXO2_OUTPUTS, cell.name)
         driver_a, driver_b = f"ina_{copy.index}", f"inb_{copy.index}"
         for pin, driver in (("A", driver_a), ("B", driver_b)):
             position = POSITION[pin]
@@ -391,14 +396,12 @@ def check_deck(corner, subckt_text, copy_maker, edges):
             measures.append(f".meas tran {copy.key('tpd', pin)} trig v({copy.node(edge.pin)}) val='vdd/2' "
                             f"{sense(edge.rising)}=1 targ v({node}) val='vdd/2' {out}=1")
     fields = corner_fields(corner)
-    fields.update(SUBCKTS=subckt_text, SOURCES="\n".join(sources), INSTANCES="\n".join(instances),
+    fields.update(SUBCKTS=cell.spice(), SOURCES="\n".join(sources), INSTANCES="\n".join(instances),
                   MEASURES="\n".join(measures))
     return fill(CHECK_DECK, fields), measure_names(measures)
 
 
-# ============================================================================
-# ngspice output
-# ============================================================================
+# -- ngspice output ------------------------------------------------------------
 
 def parse_measures(text, expected, source="ngspice"):
     if text is None or not text.strip():
@@ -437,9 +440,7 @@ def parse_measures(text, expected, source="ngspice"):
     return values
 
 
-# ============================================================================
-# Figures and picks
-# ============================================================================
+# -- Figures and picks ---------------------------------------------------------
 
 @dataclass(frozen=True)
 class Arc:
@@ -484,8 +485,8 @@ class Figures:
     def worst_slew(self, pin=None):
         return max((arc for arc in self.arcs if pin in (None, arc.pin)), key=lambda arc: arc.slew)
 
-    def glitches(self):
-        return sum(arc.glitch for arc in self.arcs)
+    def glitches(self, pin=None):
+        return sum(arc.glitch for arc in self.arcs if pin in (None, arc.pin))
 
 
 def lowest_high(readings):
@@ -545,9 +546,7 @@ def figures_of(copy, values, vdd, edges):
     return figures
 
 
-# ============================================================================
-# Runs
-# ============================================================================
+# -- Runs ----------------------------------------------------------------------
 
 class RunPool:
     def __init__(self, workers):
@@ -588,11 +587,12 @@ class RunPool:
         self.executor.shutdown(cancel_futures=True)
 
 
-def kit_copy(index, name):
+def kit_copy(index, name, function):
     subckt = read_subckt(kit_cdl(), name)
-    output = [port for port in subckt.ports if port not in ("A", "B", "VDD", "VSS")]
-    function = "xor" if name == "sg13g2_xor2_1" else "xnor"
-    return Copy(index, name, subckt.ports, ((output[0], function),), name)
+    outputs = [port for port in subckt.ports if port not in ("A", "B", "VDD", "VSS")]
+    if len(outputs) != 1:
+        raise BenchError(f"{name}: expected one output, found {outputs}")
+    return Copy(index, name, subckt.ports, ((outputs[0], function),), name)
 
 
 def run_sweep(pool, cell, grid, edges):
@@ -617,44 +617,53 @@ def run_sweep(pool, cell, grid, edges):
 
 def run_verification(pool, cell, edges):
     copies = [Copy(0, CELL, cell.ports, XNXO2_OUTPUTS, CELL),
-              kit_copy(1, "sg13g2_xor2_1"), kit_copy(2, "sg13g2_xnor2_1")]
+              kit_copy(1, "sg13g2_xor2_1", "xor"), kit_copy(2, "sg13g2_xnor2_1", "xnor")]
     walk_jobs, check_jobs = {}, {}
     for corner in CORNERS:
         deck, expected = walk_deck(corner, [cell.spice()], copies, edges)
         walk_jobs[corner.name] = pool.submit(f"cell_{corner.name}", deck, expected)
-        deck, expected = check_deck(corner, cell.spice(),
-                                    lambda number: Copy(number, CELL, cell.ports, XNXO2_OUTPUTS, CELL), edges)
+        deck, expected = check_deck(corner, cell, edges)
         check_jobs[corner.name] = pool.submit(f"check_{corner.name}", deck, expected)
 
-    results = {}
+    results, agreement = {}, {}
     for corner in CORNERS:
         values = walk_jobs[corner.name].result()
         results[corner.name] = {copy.label: figures_of(copy, values, corner.vdd, edges) for copy in copies}
-        compare_check(corner, results[corner.name][CELL], check_jobs[corner.name].result(), edges)
-    return results
+        agreement[corner.name] = compare_check(corner, results[corner.name][CELL],
+                                               check_jobs[corner.name].result(), edges)
+    return results, agreement
 
 
 def compare_check(corner, figures, values, edges):
-    # single-edge delays and DC levels against the walk
+    # single-edge delays against the walk
+    worst = figures.worst()
+    agreement = {"arc": worst.label(), "walk": worst.delay,
+                 "single": values[f"k{worst.edge}_tpd_{worst.pin.lower()}"], "delay_gap": 0.0, "level_gap": 0.0}
     for arc in figures.arcs:
         second = values[f"k{arc.edge}_tpd_{arc.pin.lower()}"]
-        if abs(arc.delay - second) > max(DELAY_AGREE * abs(second), DELAY_FLOOR):
+        gap = abs(arc.delay - second)
+        if gap > max(DELAY_AGREE * abs(second), DELAY_FLOOR):
             raise BenchError(f"{corner.name} edge {arc.edge} {arc.pin}: walk delay {arc.delay * 1e12:.2f} ps "
                              f"against single-edge {second * 1e12:.2f} ps")
+        agreement["delay_gap"] = max(agreement["delay_gap"], gap)
+
+    # DC operating points against the settled levels
     windows = level_windows(edges)
     for edge in edges:
         for pin, _ in XNXO2_OUTPUTS:
             static = values[f"k{edge.number}_dc_{pin.lower()}"]
             for window, vector, _ in windows:
+                if vector != edge.before:
+                    continue
                 value = figures.levels[pin][window][1]
-                if vector == edge.before and abs(value - static) > LEVEL_AGREE:
+                if abs(value - static) > LEVEL_AGREE:
                     raise BenchError(f"{corner.name} vector {edge.before} {pin}: settled {value:.4f} V "
                                      f"against DC {static:.4f} V")
+                agreement["level_gap"] = max(agreement["level_gap"], abs(value - static))
+    return agreement
 
 
-# ============================================================================
-# Report
-# ============================================================================
+# -- Report --------------------------------------------------------------------
 
 def table(title, header, rows):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
@@ -673,7 +682,7 @@ def volts(value):
     return f"{value:.4f}"
 
 
-def report(selected, cdl_sizing, budget_nm, grid, sweep, results, elapsed, workers):
+def report(selected, cdl_sizing, budget_nm, grid, sweep, results, agreement, elapsed, workers):
     passing = sum(all(sweep[(sizing, corner.name)].levels_pass() for corner in CORNERS) for sizing in grid)
     ranked = sorted(grid, key=lambda sizing: (sweep[(sizing, SLOW)].worst().delay, sizing.total_nm))
     lines = [f"Sweep: {len(grid)} sizings within {budget_nm / 1000:.2f} um of total width, "
@@ -715,7 +724,7 @@ def report(selected, cdl_sizing, budget_nm, grid, sweep, results, elapsed, worke
             for pin in figures.levels:
                 worst, stage, slew = figures.worst(pin), figures.worst_stage(pin), figures.worst_slew(pin)
                 rows.append([corner.name, label, pin, ps(worst.delay), worst.label(), ps(stage.stage),
-                             stage.label(), ps(slew.slew), slew.label(), str(figures.glitches())])
+                             stage.label(), ps(slew.slew), slew.label(), str(figures.glitches(pin))])
     lines.append(table("Worst pin delays, stage delays and 20-80% slews (ps)",
                        ["corner", "cell", "pin", "delay", "arc", "stage", "arc", "slew", "arc", "glitches"],
                        rows))
@@ -729,11 +738,17 @@ def report(selected, cdl_sizing, budget_nm, grid, sweep, results, elapsed, worke
     lines.append(table(f"Every arc of {CELL} (ps)", ["corner", "edge", "arc", "delay", "stage", "slew", "glitch"],
                        rows))
 
+    rows = [[corner.name, agreement[corner.name]["arc"], ps(agreement[corner.name]["walk"]),
+             ps(agreement[corner.name]["single"]), f"{agreement[corner.name]['delay_gap'] * 1e12:.2f}",
+             f"{agreement[corner.name]['level_gap'] * 1e3:.3f}"] for corner in CORNERS]
+    lines.append(table(f"Second simulation of {CELL} (single-edge deck and DC operating points)",
+                       ["corner", "worst arc", "walk ps", "single ps", "largest gap ps", "largest gap mV"], rows))
+
     lines.append(f"Run time {elapsed:.1f} s with {workers} workers.")
     return "\n".join(lines)
 
 
-def summary(selected, cdl_sizing, budget_nm, grid, sweep, results, elapsed, workers):
+def summary(selected, cdl_sizing, budget_nm, grid, sweep, results, agreement, elapsed, workers):
     def figures_json(figures):
         return {
             "levels_pass": figures.levels_pass(),
@@ -752,19 +767,18 @@ def summary(selected, cdl_sizing, budget_nm, grid, sweep, results, elapsed, work
                   for sizing in grid],
         "verification": {corner: {label: figures_json(figures) for label, figures in cells.items()}
                          for corner, cells in results.items()},
+        "second_simulation": agreement,
         "elapsed_s": elapsed,
         "workers": workers,
     }
 
 
-# ============================================================================
-# Main
-# ============================================================================
+# -- Main ----------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Width sweep of zc_xnxo2_1 over three corners.")
-    parser.add_argument("workers", nargs="?", type=int, default=os.cpu_count() or 1,
-                        help="parallel ngspice runs (default: the number of cores)")
+    parser.add_argument("-j", "--workers", type=int, default=os.cpu_count() or 1,
+                        help="parallel ngspice runs, one run folder each (default: the number of cores)")
     arguments = parser.parse_args(argv)
     if arguments.workers < 1:
         parser.error("workers must be at least 1")
@@ -780,7 +794,7 @@ def main(argv=None):
         pool = RunPool(arguments.workers)
         try:
             sweep = run_sweep(pool, cell, grid, edges)
-            results = run_verification(pool, cell, edges)
+            results, agreement = run_verification(pool, cell, edges)
         finally:
             pool.close()
 
@@ -791,9 +805,9 @@ def main(argv=None):
         return 1
 
     elapsed = time.monotonic() - began
-    print(report(selected, cdl_sizing, budget_nm, grid, sweep, results, elapsed, arguments.workers))
+    print(report(selected, cdl_sizing, budget_nm, grid, sweep, results, agreement, elapsed, arguments.workers))
     (RUNS / "summary.json").write_text(json.dumps(
-        summary(selected, cdl_sizing, budget_nm, grid, sweep, results, elapsed, arguments.workers), indent=1))
+        summary(selected, cdl_sizing, budget_nm, grid, sweep, results, agreement, elapsed, arguments.workers), indent=1))
 
     failures = []
     if selected != cdl_sizing:

@@ -1,8 +1,7 @@
 * zc_xnxo2_1 single-edge delays and DC levels
-************************************************************************
-* xnxo2_check.sp
-* Second simulation of zc_xnxo2_1 delays and levels
-************************************************************************
+* =============================================================================
+* benches/xnxo2_check.sp  second simulation of zc_xnxo2_1 delays and levels
+* =============================================================================
 * size_xnxo2.py fills the fields between at signs. Each copy sees one edge, so
 * plain first-crossing measures apply. The transient starts from the DC
 * operating point, so the levels at time 0 are static solutions.

@@ -1,8 +1,7 @@
 * zc_xnxo2_1 sizing walk over every single-input edge
-************************************************************************
-* xnxo2_sizing.sp
-* Edge walk testbench for zc_xnxo2_1 and kit XOR cells
-************************************************************************
+* =============================================================================
+* benches/xnxo2_sizing.sp  edge walk testbench for zc_xnxo2_1 and kit XOR cells
+* =============================================================================
 * size_xnxo2.py fills the fields between at signs and writes one deck a run.
 
 .lib cornerMOSlv.lib @PROCESS@

@@ -169,7 +169,10 @@ def measure(lef=KIT_LEF, tech_lef=KIT_TECH_LEF, gds=KIT_GDS, cells=REFERENCE_CEL
     lef_text = _need(lef).read_text()
     tech_text = _need(tech_lef).read_text()
     layout = db.Layout()
-    layout.read(str(_need(gds)))
+    try:
+        layout.read(str(_need(gds)))
+    except RuntimeError as error:
+        raise KitError(f"kit GDS unreadable: {error}") from None
     dbu = layout.dbu
 
     site = re.search(r"^SITE\s+CoreSite\n(.*?)^END\s+CoreSite", lef_text, re.S | re.M)
@@ -195,7 +198,10 @@ def measure(lef=KIT_LEF, tech_lef=KIT_TECH_LEF, gds=KIT_GDS, cells=REFERENCE_CEL
     results = {}
     for name in cells:
         macro = _lef_macro(lef_text, name)
-        width = float(re.search(r"SIZE\s+([\d.]+)\s+BY", macro).group(1))
+        macro_size = re.search(r"SIZE\s+([\d.]+)\s+BY", macro)
+        if not macro_size:
+            raise KitError(f"macro {name} has no SIZE")
+        width = float(macro_size.group(1))
         vss = _rail(_pin_rects(macro, "VSS"), width)
         vdd = _rail(_pin_rects(macro, "VDD"), width)
 

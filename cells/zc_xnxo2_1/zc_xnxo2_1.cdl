@@ -1,7 +1,6 @@
-************************************************************************
-* zc_xnxo2_1.cdl
-* 10-T XOR-XNOR module, inverter on B
-************************************************************************
+* =============================================================================
+* cells/zc_xnxo2_1/zc_xnxo2_1.cdl  10-T XOR-XNOR module, inverter on B
+* =============================================================================
 
 .SUBCKT zc_xnxo2_1 A B X XN VDD VSS
 *.PININFO A:I B:I X:O XN:O VDD:B VSS:B

@@ -12,7 +12,7 @@ LIBRARY = "ZC"
 # Each library cell is one PCell at fixed parameters.
 
 VARIANTS = {
-    "zc_xnxo2_1": ("zc_xnxo2", {"wn": 0.50, "wp": 0.90}),
+    "zc_xnxo2_1": ("zc_xnxo2", {"wn": 0.40, "wp": 0.62, "wn_inv": 0.74, "wp_inv": 1.12}),
 }
 
 

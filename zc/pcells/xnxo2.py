@@ -48,29 +48,44 @@ PIN_HEIGHT = 0.21
 PIN_LOW = 0.11            # lower pin row, above the nMOS row
 PIN_HIGH = 0.54           # upper pin row, above the nMOS row
 BN_RISE = 2.86            # where BN leaves its poly line, under the B crossing
+N_INV_BOTTOM = 0.48       # inverter nMOS may reach below the lower track level (pSD.j)
+P_INV_TOP = 3.30          # inverter pMOS may reach above the upper track level (pSD.i)
+NWELL_ENCLOSE = 0.31      # NW.c and NW.d
+STEP = dv.GATE_LENGTH / 2 + dv.POLY_TO_ACTIV
 
 
 class XnXo2(db.PCellDeclarationHelper):
 
     def __init__(self):
         super().__init__()
-        self.param("wn", self.TypeDouble, "nMOS width (um)", default=0.50)
-        self.param("wp", self.TypeDouble, "pMOS width (um)", default=0.90)
+        self.param("wn", self.TypeDouble, "nMOS width (um)", default=0.40)
+        self.param("wp", self.TypeDouble, "pMOS width (um)", default=0.62)
+        self.param("wn_inv", self.TypeDouble, "inverter nMOS width (um)", default=0.74)
+        self.param("wp_inv", self.TypeDouble, "inverter pMOS width (um)", default=1.12)
 
     def display_text_impl(self):
-        return f"zc_xnxo2 wn={self.wn} wp={self.wp}"
+        return f"zc_xnxo2 wn={self.wn} wp={self.wp} wn_inv={self.wn_inv} wp_inv={self.wp_inv}"
 
     def produce_impl(self):
-        draw(self.layout, self.cell, self.wn, self.wp)
+        draw(self.layout, self.cell, self.wn, self.wp, self.wn_inv, self.wp_inv)
 
 
-def draw(layout, cell, wn, wp):
-    n_top = N_BOTTOM + wn
-    p_bottom = P_TOP - wp
+def draw(layout, cell, wn, wp, wn_inv, wp_inv):
+    n_top = max(N_BOTTOM + wn, N_INV_BOTTOM + wn_inv)
+    n_bottom = n_top - wn
+    n_inv_bottom = n_top - wn_inv
+    p_bottom = min(P_TOP - wp, P_INV_TOP - wp_inv)
+    p_top = p_bottom + wp
+    p_inv_bottom = p_bottom
+    p_inv_top = p_bottom + wp_inv
     if p_bottom - n_top < CHANNEL - 1e-9:
         raise ValueError(f"wn + wp = {wn + wp:.2f} um leaves less than {CHANNEL} um of channel")
-    if p_bottom < tp.VALUES["nwell_bottom"] + 0.31 - 1e-9:
-        raise ValueError("pMOS row too close to the NWell edge")
+    if min(p_bottom, p_inv_bottom) < tp.VALUES["nwell_bottom"] + NWELL_ENCLOSE - 1e-9:
+        raise ValueError("pMOS Activ too close to the NWell edge")
+    if n_top > tp.VALUES["nwell_bottom"] - NWELL_ENCLOSE + 1e-9:
+        raise ValueError("nMOS Activ too close to the NWell edge")
+    if p_inv_bottom < n_top + PIN_HIGH + dv.CONT_SIZE + dv.POLY_CONT_TO_ACTIV - 1e-9:
+        raise ValueError("inverter pMOS reaches the B pin contact")
 
     canvas = dv.Canvas(layout, cell)
     width = SITES * tp.SITE_WIDTH
@@ -84,18 +99,26 @@ def draw(layout, cell, wn, wp):
     middle = (n_top + p_bottom) / 2
 
     # -- Islands -----------------------------------------------------------------
-    canvas.box(tp.ACTIV, X_VSS - half_cont, N_BOTTOM, X_C2 + half_cont, n_top)
-    canvas.box(tp.ACTIV, X_C2B - half_cont, N_BOTTOM, X_C4 + half_cont, n_top)
-    canvas.box(tp.ACTIV, X_C0 - half_cont, p_bottom, X_C2 + half_cont, P_TOP)
-    canvas.box(tp.ACTIV, X_C2B - half_cont, p_bottom, X_VDD + half_cont, P_TOP)
+    # The inverters keep their own widths. Where one is the wider device its
+    # Activ steps back from the next gate by the poly-to-Activ space.
+    n_inv_right = X_G01 - STEP if wn_inv > wn else X_C0 + half_cont
+    p_inv_left = X_G34 + STEP if wp_inv > wp else X_C4 - half_cont
+    canvas.box(tp.ACTIV, X_VSS - half_cont, n_inv_bottom, n_inv_right, n_top)
+    canvas.box(tp.ACTIV, X_C0 - half_cont, n_bottom, X_C2 + half_cont, n_top)
+    canvas.box(tp.ACTIV, X_C2B - half_cont, n_bottom, X_C4 + half_cont, n_top)
+    canvas.box(tp.ACTIV, X_C0 - half_cont, p_bottom, X_C2 + half_cont, p_top)
+    canvas.box(tp.ACTIV, X_C2B - half_cont, p_bottom, X_C4 + half_cont, p_top)
+    canvas.box(tp.ACTIV, p_inv_left, p_inv_bottom, X_VDD + half_cont, p_inv_top)
 
     # -- Diffusion contacts ------------------------------------------------------
-    n_span = {}
-    for x in (X_VSS, X_C0, X_C1, X_C2, X_C2B, X_C3, X_C4):
-        n_span[x] = dv.diffusion_contacts(canvas, x, N_BOTTOM, n_top)
-    p_span = {}
-    for x in (X_C0, X_C1, X_C2, X_C2B, X_C3, X_C4, X_VDD):
-        p_span[x] = dv.diffusion_contacts(canvas, x, p_bottom, P_TOP)
+    n_span = {X_VSS: dv.diffusion_contacts(canvas, X_VSS, n_inv_bottom, n_top)}
+    n_span[X_C0] = dv.diffusion_contacts(canvas, X_C0, max(n_bottom, n_inv_bottom), n_top)
+    for x in (X_C1, X_C2, X_C2B, X_C3, X_C4):
+        n_span[x] = dv.diffusion_contacts(canvas, x, n_bottom, n_top)
+    p_span = {X_VDD: dv.diffusion_contacts(canvas, X_VDD, p_inv_bottom, p_inv_top)}
+    p_span[X_C4] = dv.diffusion_contacts(canvas, X_C4, p_bottom, min(p_top, p_inv_top))
+    for x in (X_C0, X_C1, X_C2, X_C2B, X_C3):
+        p_span[x] = dv.diffusion_contacts(canvas, x, p_bottom, p_top)
     cap = dv.METAL1_ENDCAP
 
     # rails
@@ -113,10 +136,10 @@ def draw(layout, cell, wn, wp):
 
     # -- Gates ---------------------------------------------------------------------
     pad = dv.POLY_PAD / 2
-    dv.gate(canvas, X_INV_N, N_BOTTOM - endcap, TRACK_HIGH)
+    dv.gate(canvas, X_INV_N, n_inv_bottom - endcap, TRACK_HIGH)
     dv.poly_contact(canvas, X_INV_N, TRACK_HIGH)
     for x in (X_G01, X_G34):
-        dv.gate(canvas, x, N_BOTTOM - endcap, P_TOP + endcap)
+        dv.gate(canvas, x, n_bottom - endcap, p_top + endcap)
 
     # g12: BN on the nMOS side, B on the pMOS side, B continuing as the crossing
     dv.gate(canvas, X_G12, TRACK_LOW, n_top + endcap)
@@ -140,7 +163,7 @@ def draw(layout, cell, wn, wp):
 
     # pMOS inverter gate, down to the lower track and to the B pin
     b_pin_y = n_top + PIN_HIGH + dv.CONT_SIZE / 2
-    dv.gate(canvas, X_INV_P, TRACK_LOW, P_TOP + endcap)
+    dv.gate(canvas, X_INV_P, TRACK_LOW, max(p_top, p_inv_top) + endcap)
     dv.poly_contact(canvas, X_INV_P, TRACK_LOW)
     dv.poly_contact(canvas, X_INV_P, b_pin_y)
 

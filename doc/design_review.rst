@@ -1,0 +1,109 @@
+..  ===========================================================================
+..  doc/design_review.rst  faults found in the plan, and their cover
+..  ===========================================================================
+
+Design review
+=============
+
+1 Findings
+----------
+
+The plan of the library was reviewed before any design work, by reviewers who had no part in it
+and worked concrete failing cases through it. The table below keeps every finding with its
+failing case, its severity, the fix taken into the plan, and the test or run that now covers it.
+A row whose part is not built yet names the build step that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The stages of CI (characterisation, two flows, three sign-off runs) came near 60 minutes on
+       2 cores, against a 60-minute limit.
+     - high
+     - A stage table that sums to under 60 minutes, and every stage's time printed by CI.
+     - .ci/run prints the time of each stage of ``make test`` (set-up, views, lock, pytest,
+       signoff) and the total.
+   * - R2
+     - Every side state of every arc over the 7 x 7 grid at three corners needs about 47,000
+       transients for the first four cells, an hour on 2 cores.
+     - high
+     - Screen each side state at five grid points, then sweep the full table for the slowest and
+       any within 5% of it.
+     - The characteriser (build step 1, second half).
+   * - R3
+     - signoff repeats the accumulator's bench for gate simulation and 50 mutants, so a 40 s bench
+       costs about 40 minutes per variant.
+     - medium
+     - All bench runs together under 4 s, and the kit reference run with --only timing,layout.
+     - The accumulator (build step 5).
+   * - R4
+     - signoff's routed check needs a block that uses every row cell, and the accumulator uses only
+       the first four.
+     - medium
+     - A third accumulator variant at the release that uses every cell.
+     - The release.
+   * - R5
+     - Two on-grid Metal2 access points need about 0.68 um of Metal1 along x, and several kit pins
+       have one, so 90% over the whole block is out of reach.
+     - medium
+     - The 90% is counted over the library's own pins, and the template fixes the pin width and
+       the site-edge track grid.
+     - tests/test_template.py (the pin rule) and tests/test_pins.py, which holds every signal pin
+       of zc_xnxo2_1 to two tracks of the grid.
+   * - R6
+     - The IHP platform never adds ADDITIONAL_LIBS to its Liberty lists, and an adder map given as
+       ADDER_MAP_FILE never matches.
+     - high
+     - ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, and the map through
+       SYNTH_OPERATIONS_ARGS.
+     - The accumulator (build step 5).
+   * - R7
+     - A locked pending list accepts only rows that narrow a locked one, so a failing own case
+       could not be listed.
+     - medium
+     - The lock holds zc:*, acc16:* and miss:*, and every open item is listed by narrowing.
+     - ``signoff lock`` in ``make test``, on the narrowed rows of signoff/pending.
+   * - R8
+     - Bits 8 to 15 ripple through eight transmission gates with no restoring stage, and NLDM
+       tables summed stage by stage can be three times optimistic.
+     - high
+     - A signoff bench of the extracted 8-bit chain at typ and slow, a [[spec]] row bounding its
+       gap to OpenSTA, and the clock taken from the larger.
+     - The chain bench (build step 4).
+   * - R9
+     - The kit's technology LEF differs from the one ORFS reads, and signoff requires the routed
+       database to match platform.lef.
+     - high
+     - platform.lef lists exactly ORFS's LEFs in its order, and a test compares the list with the
+       flow's config.mk.
+     - The accumulator (build step 5).
+   * - R10
+     - VDD follow-pins on the 7.56 um row edges would short a VSS-VDD-VSS cell. Not reproduced in
+       a floorplan run, where every double-height row starts at a VSS boundary.
+     - low
+     - check_power_grid after the PDN step, and no planted fault relies on a stale routed block.
+     - The double-height slice (build step 4).
+   * - R11
+     - In a control loop ngspice prints a failed measure and goes on, so a non-converged point
+       could ship as a number.
+     - high
+     - One labelled line per point, every index once with a finite value, and any failure fails
+       the cell.
+     - The characteriser (build step 1, second half).
+   * - R12
+     - Liberty characterised on klayout-pex's netlist while signoff re-simulates the one that
+       ``signoff extract`` writes.
+     - high
+     - Liberty from signoff's netlist, the delay matrices from klayout-pex's.
+     - The characteriser (build step 1, second half).
+   * - R13
+     - No step wrote the specify delays, which the specification takes from Liberty.
+     - medium
+     - The characteriser writes the specify block, and [[rebuilt]] covers it.
+     - The characteriser (build step 1, second half).

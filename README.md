@@ -1,0 +1,47 @@
+# zonal-carry
+
+zonal-carry is a library of complemented-carry adder cells for the IHP SG13G2 process, built around
+the 20-transistor hybrid full adder of "Design of Low Power and Process Control Hybrid Adder with
+Complemented Carry Structure". The carry enters and leaves each bit inverted, so a ripple chain
+needs no inverter between bits. The cells abut sg13g2_stdcell (3.78 um rows, 0.48 um CoreSite,
+rails and pins on Metal1) and are proven in a 16-bit ripple-carry accumulator placed and routed by
+OpenROAD.
+
+## 1 Cells
+
+The library is built in steps, and each cell passes every check before the next one is started.
+The table lists the cells drawn so far.
+
+| cell | function | transistors | width |
+|---|---|---|---|
+| zc_xnxo2_1 | X = A xor B and XN = A xnor B, the 10-T module with its inverter on B | 10 | 11 sites |
+
+Each cell lives in cells/CELL/ with its schematic (CELL.cdl, written apart from the layout), its
+LEF abstract and its Verilog model. The layout is a klayout.db PCell in zc/pcells/ (library ZC),
+drawn on the template of zc/template.py, whose numbers are read from the kit.
+
+## 2 Set-up and use
+
+Two commands do all the work on a fresh machine with the kit in $PDK_ROOT (default /opt/pdk):
+
+    make          # builds every view of every drawn cell under build/
+    make test     # rebuilds from source, runs the tests and the sign-off
+
+`make` creates a Python 3.11 virtual environment in build/venv, draws build/gds/CELL.gds, writes
+build/lef/CELL.lef and extracts build/extracted/CELL.spice. `make views` copies rebuilt LEF files
+over the committed ones after a deliberate change. CI runs .ci/run, which calls `make test`.
+
+## 3 Sign-off
+
+The project's sign-off is the command `signoff`, which must be installed on the machine (see
+`signoff help`). It is configured in signoff/zc.toml, whose locked part is signoff/zc.limits.toml.
+Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has
+failures, each of them listed in signoff/pending with its reason, and that list also names every
+cell, view, proof and fault of the specification that is not built yet. `signoff lock` compares
+the pending list and the limits with their locked copies.
+
+## 4 Tools and packages
+
+The flow uses the tools of the machine: KLayout (klayout.db 0.30.12 from PyPI), ngspice with the
+kit's OSDI models, Magic, Netgen, Icarus Verilog, Yosys and OpenSTA. Python packages are pinned in
+pyproject.toml and installed by `make setup`.
