@@ -1,0 +1,77 @@
+# =============================================================================
+# tests/test_datasheet.py  inputs and lookups of the datasheet generator
+# =============================================================================
+
+import pytest
+
+from zc import datasheet as ds
+
+
+def write_csv(path, rows):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{r},V,layout\n" for r in rows))
+    return path
+
+
+def test_levels_read(tmp_path):
+    path = write_csv(tmp_path / "values.csv", ["x_high_min,typ_1p20V_25C,1.2",
+                                               "x_low_max,typ_1p20V_25C,3.3e-07"])
+    assert ds.load_levels(path) == {("typ_1p20V_25C", "x_high_min"): 1.2,
+                                    ("typ_1p20V_25C", "x_low_max"): 3.3e-07}
+
+
+def test_levels_missing_file_fails(tmp_path):
+    with pytest.raises(ds.DatasheetError):
+        ds.load_levels(tmp_path / "values.csv")
+
+
+def test_levels_garbled_value_fails(tmp_path):
+    path = write_csv(tmp_path / "values.csv", ["x_high_min,typ_1p20V_25C,one point two"])
+    with pytest.raises(ds.DatasheetError):
+        ds.load_levels(path)
+
+
+def test_levels_repeated_row_fails(tmp_path):
+    path = write_csv(tmp_path / "values.csv", ["x_high_min,typ_1p20V_25C,1.2",
+                                               "x_high_min,typ_1p20V_25C,1.1"])
+    with pytest.raises(ds.DatasheetError):
+        ds.load_levels(path)
+
+
+def test_char_missing_fails(tmp_path):
+    with pytest.raises(ds.DatasheetError):
+        ds.load_char("zc_xnxo2_1", "typ_1p20V_25C", tmp_path)
+
+
+def test_char_garbled_fails(tmp_path):
+    (tmp_path / "zc_xnxo2_1.typ_1p20V_25C.json").write_text("{ not json")
+    with pytest.raises(ds.DatasheetError):
+        ds.load_char("zc_xnxo2_1", "typ_1p20V_25C", tmp_path)
+
+
+ARC = {"slews_ns": [0.0186, 0.0966], "loads_pf": [0.001, 0.0234],
+       "tables": {"cell_rise": [[1.0, 2.0], [3.0, 4.0]]}}
+
+
+def test_point_picks_slew_row_and_load_column():
+    assert ds.at_point(ARC, "cell_rise", slew=0.0966, load=0.001) == 3.0
+    assert ds.at_point(ARC, "cell_rise", slew=0.0186, load=0.0234) == 2.0
+
+
+def test_point_off_the_grid_fails():
+    with pytest.raises(ds.DatasheetError):
+        ds.at_point(ARC, "cell_rise", slew=0.05, load=0.001)
+
+
+def test_function_table_of_xor():
+    data = {"inputs": [{"name": "A"}, {"name": "B"}],
+            "outputs": [{"name": "X", "function": "(A^B)"}, {"name": "XN", "function": "!(A^B)"}]}
+    header, rows = ds.function_rows(data)
+    assert header == ["A", "B", "X", "XN"]
+    assert rows == [[0, 0, 0, 1], [0, 1, 1, 0], [1, 0, 1, 0], [1, 1, 0, 1]]
+
+
+def test_transistor_count_of_an_empty_netlist_fails(tmp_path):
+    path = tmp_path / "empty.cdl"
+    path.write_text(".SUBCKT empty A VDD VSS\n.ENDS\n")
+    with pytest.raises(ds.DatasheetError):
+        ds.transistor_count(path)

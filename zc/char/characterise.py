@@ -1,0 +1,568 @@
+# =============================================================================
+# zc/char/characterise.py  simulation plan and results of one cell
+# =============================================================================
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import decks, grid
+from .cells import SideState, arcs, check_ports, read_subckt, stimuli, timing_sense, vectors
+from .corners import SLOW
+from .states import keep_side_states
+from .tables import (Catalogue, TableError, arc_table, as_rows, check_positive, input_edge, internal_energy,
+                     load_limit, merge_states, next_load, output_rises, supply_charges)
+
+# One round of added points: a bend left after it is recorded, not chased.
+REFINE_ROUNDS = 1
+LIMIT_ROUNDS = 8
+LOAD_RESOLUTION_PF = 0.001
+REST_TOLERANCE = 0.01
+CAPACITANCE_FACTOR = 1.35
+NETLIST = "build/extracted/{cell}.spice"
+LEF = "build/lef/{cell}.lef"
+
+
+class CharError(Exception):
+    pass
+
+
+# -- Per-corner record ---------------------------------------------------------
+
+@dataclass
+class Arc:
+    input: str
+    output: str
+    states: tuple
+    sense: str
+    kept: list = field(default_factory=list)
+    screen: dict = field(default_factory=dict)
+    slews: tuple = grid.SLEWS_NS
+    loads: tuple = grid.LOADS_PF
+    tables: dict = field(default_factory=dict)
+    sources: dict = field(default_factory=dict)
+    energy: dict = field(default_factory=dict)
+    bends: list = field(default_factory=list)
+
+    @property
+    def name(self):
+        return f"{self.input}->{self.output}"
+
+
+@dataclass
+class CornerResult:
+    corner: object
+    arcs: list
+    points: list = field(default_factory=list)
+    energy_points: dict = field(default_factory=dict)
+    simulated: set = field(default_factory=set)
+    pin_charges: dict = field(default_factory=dict)
+    leakage: dict = field(default_factory=dict)
+    runs: int = 0
+
+
+# -- Reading results -----------------------------------------------------------
+
+def rest_faults(rests, vdd, tolerance=REST_TOLERANCE):
+    # rests: (tag, window, node, level, kind, value); outputs must sit at their
+    # rail and every internal node at one level a vector at every window end
+    faults = []
+    groups = {}
+    for tag, window, node, level, kind, value in rests:
+        if kind == "output":
+            if abs(value - level * vdd) > tolerance * vdd:
+                faults.append(f"{tag} window {window}: {node} at {value:.4f} V, not settled at {level * vdd:.4f} V")
+        else:
+            groups.setdefault((tag, node, level), []).append((window, value))
+    for (tag, node, level), readings in groups.items():
+        values = [value for _, value in readings]
+        if max(values) - min(values) > tolerance * vdd:
+            faults.append(f"{tag}: internal node {node} rests between {min(values):.4f} and {max(values):.4f} V "
+                          f"for input level {level}")
+    return faults
+
+
+class Characteriser:
+    def __init__(self, cell, corners, pool):
+        self.cell = cell
+        self.corners = corners
+        self.pool = pool
+        self.netlist = Path(NETLIST.format(cell=cell.name))
+        if not self.netlist.is_file():
+            raise CharError(f"{cell.name}: {self.netlist} is missing; run `make extract` first")
+        self.ports, self.internal = read_subckt(self.netlist, cell.name)
+        check_ports(cell, self.ports)
+        self.include = Path("..", "..", "extracted", self.netlist.name).as_posix()
+        self.slews = Catalogue(grid.SLEWS_NS)
+        self.loads = Catalogue(grid.LOADS_PF)
+        self.stimuli = stimuli(cell)
+        self.results = {corner.name: CornerResult(corner, self.new_arcs()) for corner in corners}
+        self.deck_count = 0
+
+    def new_arcs(self):
+        return [Arc(pin, output, states, timing_sense(sense for _, sense in states))
+                for pin, output, states in arcs(self.cell)]
+
+    # -- Submitting ------------------------------------------------------------
+
+    def deck_name(self, corner, *parts):
+        self.deck_count += 1
+        return ".".join([self.cell.name, corner.name, *parts, f"{self.deck_count:04d}"])
+
+    def walk(self, result, stimulus, load, slews):
+        slews = sorted(slews)
+        name = self.deck_name(result.corner, "walk", stimulus.label, f"l{self.loads.key(load)}")
+        deck = decks.walk_deck(name, self.cell, self.ports, self.internal, result.corner, self.include, stimulus,
+                               load, slews, [self.slews.key(slew) for slew in slews], self.loads.key(load))
+        for slew in slews:
+            key = (stimulus.label, slew, load)
+            if key in result.simulated:
+                raise CharError(f"{name}: point {key} is simulated twice")
+            result.simulated.add(key)
+        return (result, deck, self.pool.submit(deck))
+
+    def collect(self, jobs):
+        for result, deck, future in jobs:
+            values = future.result()
+            result.runs += 1
+            self.absorb(result, deck, values)
+
+    def absorb(self, result, deck, values):
+        vdd = result.corner.vdd
+        rests = []
+        for label, (meaning, value) in values.items():
+            kind = meaning[0]
+            if kind in ("delay", "transition"):
+                pin, state, output, mark, slew_key, load_key = meaning[1:]
+                result.points.append(((pin, state, output, mark, self.slews.value(slew_key),
+                                       self.loads.value(load_key), kind), value))
+            elif kind == "supply_charge":
+                pin, state, mark, slew_key, load_key, window = meaning[1:]
+                key = (pin, state, mark, self.slews.value(slew_key), self.loads.value(load_key))
+                result.energy_points.setdefault(key, {})["charge"] = value
+                result.energy_points[key]["window"] = window * 1e-9
+            elif kind == "supply_rest":
+                pin, state, mark, slew_key, load_key = meaning[1:]
+                key = (pin, state, mark, self.slews.value(slew_key), self.loads.value(load_key))
+                result.energy_points.setdefault(key, {})["rest"] = value
+            elif kind == "rest":
+                rests.append((*meaning[1:], value))
+            elif kind == "pin_charge":
+                result.pin_charges.setdefault(meaning[1:], {})["charge"] = value
+            elif kind == "pin_rest":
+                result.pin_charges.setdefault(meaning[1:4], {})["rest"] = value
+                result.pin_charges[meaning[1:4]]["window"] = meaning[4] * 1e-9
+            elif kind == "leakage":
+                vector, source, level = meaning[1:]
+                currents = result.leakage.setdefault(vector, {})
+                if source in currents:
+                    raise CharError(f"{deck.where}: leakage of {source} under {vector} is given twice")
+                currents[source] = (level, value)
+            else:
+                raise CharError(f"{deck.where}: label {label} has an unknown meaning {meaning}")
+        faults = rest_faults(rests, vdd)
+        if faults:
+            raise CharError(f"{deck.where}: a node did not settle before the next edge: {faults[0]}")
+
+    # -- Plan ------------------------------------------------------------------
+
+    def screen(self):
+        jobs = []
+        for result in self.results.values():
+            points = grid.screen_points(grid.SLEWS_NS, grid.LOADS_PF)
+            by_load = {}
+            for slew, load in points:
+                by_load.setdefault(load, []).append(slew)
+            for stimulus in self.stimuli:
+                for load, slews in by_load.items():
+                    jobs.append(self.walk(result, stimulus, load, slews))
+        return jobs
+
+    def statics(self):
+        jobs = []
+        for result in self.results.values():
+            corner = result.corner
+            name = self.deck_name(corner, "leakage")
+            every = list(vectors(self.cell.inputs))
+            deck = decks.leakage_deck(name, self.cell, self.ports, corner, self.include, every)
+            jobs.append((result, deck, self.pool.submit(deck)))
+            for pin in self.cell.inputs:
+                others = [other for other in self.cell.inputs if other != pin]
+                for values in vectors(others):
+                    state = SideState(tuple(values.items()))
+                    follower = next((stimulus for stimulus in self.stimuli
+                                     if stimulus.input == pin and stimulus.state == state), None)
+                    name = self.deck_name(corner, "charge", f"{pin.lower()}_{state.label}")
+                    deck = decks.charge_deck(name, self.cell, self.ports, self.internal, corner, self.include,
+                                             pin, state, follower)
+                    jobs.append((result, deck, self.pool.submit(deck)))
+        return jobs
+
+    def choose_states(self):
+        screen = grid.screen_points(grid.SLEWS_NS, grid.LOADS_PF)
+        for result in self.results.values():
+            for arc in result.arcs:
+                figures = {}
+                for state, sense in arc.states:
+                    values = {}
+                    for rising in (True, False):
+                        mark = input_edge(sense, rising)
+                        for slew, load in screen:
+                            matches = [value for (pin, st, out, edge, s, l, kind), value in result.points
+                                       if (pin, st, out, edge, s, l, kind) ==
+                                       (arc.input, state.label, arc.output, mark, slew, load, "delay")]
+                            if len(matches) != 1:
+                                raise CharError(f"{self.where(result)}: screen point {arc.name} {state.label} "
+                                                f"{mark} at {slew} ns, {load} pF appears {len(matches)} times")
+                            values[(rising, slew, load)] = matches[0]
+                    figures[state.label] = values
+                arc.screen = figures
+                kept = keep_side_states(figures)
+                arc.kept = [state for state, _ in arc.states if state.label in kept]
+                arc.kept.sort(key=lambda state: kept.index(state.label))
+
+    def stimulus(self, pin, state):
+        for stimulus in self.stimuli:
+            if stimulus.input == pin and stimulus.state == state:
+                return stimulus
+        raise CharError(f"{self.cell.name}: no stimulus for {pin} under {state.label}")
+
+    def where(self, result):
+        return f"{self.cell.name} at {result.corner.name}"
+
+    def fill(self):
+        # every kept stimulus over the union of its arcs' indices
+        jobs = []
+        for result in self.results.values():
+            wanted = {}
+            for arc in result.arcs:
+                for state in arc.kept:
+                    stimulus = self.stimulus(arc.input, state)
+                    for slew in arc.slews:
+                        for load in arc.loads:
+                            wanted.setdefault(stimulus, set()).add((slew, load))
+            for stimulus, points in wanted.items():
+                by_load = {}
+                for slew, load in sorted(points):
+                    if (stimulus.label, slew, load) not in result.simulated:
+                        by_load.setdefault(load, []).append(slew)
+                for load, slews in sorted(by_load.items()):
+                    jobs.append(self.walk(result, stimulus, load, slews))
+        return jobs
+
+    def build_tables(self):
+        for result in self.results.values():
+            for arc in result.arcs:
+                arc.tables, arc.sources = {}, {}
+                for rising in (True, False):
+                    for quantity in ("delay", "transition"):
+                        per_state = {}
+                        for state in arc.kept:
+                            stimulus = self.stimulus(arc.input, state)
+                            per_state[state.label] = arc_table(result.points, stimulus, arc.output, rising, quantity,
+                                                               arc.slews, arc.loads, self.where(result))
+                        table, sources = merge_states(per_state)
+                        if quantity == "transition":
+                            check_positive(table, f"{self.where(result)} {arc.name}")
+                        key = f"cell_{'rise' if rising else 'fall'}" if quantity == "delay" else \
+                            f"{'rise' if rising else 'fall'}_transition"
+                        arc.tables[key] = table
+                        arc.sources[key] = sources
+
+    def bends(self):
+        found = False
+        for result in self.results.values():
+            for arc in result.arcs:
+                rows, columns = set(), set()
+                for table in arc.tables.values():
+                    rows_ns = [[value * 1e9 for value in row] for row in as_rows(table, arc.slews, arc.loads)]
+                    bend_rows, bend_columns = grid.table_bends(arc.slews, arc.loads, rows_ns)
+                    rows.update(bend_rows)
+                    columns.update(bend_columns)
+                arc.bends = [("slew", arc.slews[k]) for k in sorted(rows)] + \
+                            [("load", arc.loads[k]) for k in sorted(columns)]
+                found = found or bool(arc.bends)
+        return found
+
+    def add_points(self):
+        for result in self.results.values():
+            for arc in result.arcs:
+                rows = [arc.slews.index(value) for axis, value in arc.bends if axis == "slew"]
+                columns = [arc.loads.index(value) for axis, value in arc.bends if axis == "load"]
+                arc.slews = grid.merged(arc.slews, grid.midpoints(arc.slews, rows))
+                arc.loads = grid.merged(arc.loads, grid.midpoints(arc.loads, columns))
+
+    def tables(self):
+        self.collect(self.fill())
+        self.build_tables()
+        for _ in range(REFINE_ROUNDS):
+            if not self.bends():
+                return
+            self.add_points()
+            self.collect(self.fill())
+            self.build_tables()
+        self.bends()
+
+    def energies(self):
+        for result in self.results.values():
+            vdd = result.corner.vdd
+            supplied = self.supplied_outputs(result)
+            for arc in result.arcs:
+                arc.energy = {}
+                for rising in (True, False):
+                    table = {}
+                    for slew in arc.slews:
+                        for load in arc.loads:
+                            values = []
+                            for state in arc.kept:
+                                stimulus = self.stimulus(arc.input, state)
+                                mark = input_edge(stimulus.sense(arc.output), rising)
+                                point = result.energy_points.get((arc.input, state.label, mark, slew, load))
+                                if point is None or set(point) != {"charge", "rest", "window"}:
+                                    raise CharError(f"{self.where(result)}: no supply charge for {arc.name} "
+                                                    f"{state.label} {mark} at {slew} ns, {load} pF")
+                                rises = sum(1 for output in stimulus.outputs
+                                            if output_rises(stimulus.sense(output), mark)
+                                            and (stimulus.label, output) in supplied)
+                                energy = internal_energy(vdd, point["charge"], point["rest"], point["window"],
+                                                         load * 1e-12, rises)
+                                values.append(energy / len(stimulus.outputs))
+                            table[(slew, load)] = sum(values) / len(values)
+                    arc.energy["rise_power" if rising else "fall_power"] = table
+
+    def supplied_outputs(self, result):
+        # decided at the largest load, where the output's charge dwarfs the cell's own
+        vdd = result.corner.vdd
+        found = set()
+        for stimulus in self.stimuli:
+            for output in stimulus.outputs:
+                for mark in ("r", "f"):
+                    if not output_rises(stimulus.sense(output), mark):
+                        continue
+                    points = [(slew, load, point) for (pin, state, edge, slew, load), point
+                              in result.energy_points.items()
+                              if (pin, state, edge) == (stimulus.input, stimulus.state.label, mark)]
+                    if not points:
+                        continue
+                    slew, load, point = max(points, key=lambda entry: (entry[1], -entry[0]))
+                    rising_outputs = [other for other in stimulus.outputs if output_rises(stimulus.sense(other), mark)]
+                    if len(rising_outputs) == 1 and supply_charges(point["charge"], point["rest"], point["window"],
+                                                                   load * 1e-12, vdd):
+                        found.add((stimulus.label, output))
+        return found
+
+    # -- Pins and leakage ------------------------------------------------------
+
+    def pin_capacitances(self, result):
+        vdd = result.corner.vdd
+        found = {}
+        for (pin, state, mark), point in sorted(result.pin_charges.items()):
+            if set(point) != {"charge", "rest", "window"}:
+                raise CharError(f"{self.where(result)}: charge of {pin} under {state} {mark} is incomplete")
+            charge = point["charge"] - point["rest"] * point["window"]
+            capacitance = (-charge if mark == "r" else charge) / vdd
+            if not capacitance > 0:
+                raise CharError(f"{self.where(result)}: {pin} under {state} {mark} draws {capacitance:.3e} F")
+            found.setdefault(pin, {})[(state, mark)] = capacitance * 1e12
+        missing = [pin for pin in self.cell.inputs if pin not in found]
+        if missing:
+            raise CharError(f"{self.where(result)}: no charge for {missing}")
+        return found
+
+    def leakages(self, result):
+        # power that every source delivers, the inputs' drivers included
+        found = {}
+        sources = {self.cell.power, *self.cell.inputs}
+        for vector in vectors(self.cell.inputs):
+            key = tuple(vector.items())
+            currents = result.leakage.get(key, {})
+            if set(currents) != sources:
+                raise CharError(f"{self.where(result)}: leakage under {vector} lacks {sorted(sources - set(currents))}")
+            power = sum(-level * result.corner.vdd * current for level, current in currents.values())
+            found[key] = power * 1e12
+        return found
+
+    # -- Load limit ------------------------------------------------------------
+
+    def limit_search(self, result, limit=grid.SLEWS_NS[-1], resolution=LOAD_RESOLUTION_PF):
+        outputs = [output for output in self.cell.outputs if output in self.cell.pass_outputs]
+        if not outputs:
+            return {}, []
+
+        def ensure(loads):
+            jobs = []
+            for load in loads:
+                for stimulus in self.stimuli:
+                    slews = [slew for slew in grid.SLEWS_NS if (stimulus.label, slew, load) not in result.simulated]
+                    if slews:
+                        jobs.append(self.walk(result, stimulus, load, slews))
+            self.collect(jobs)
+
+        def worst(output, load, slews):
+            values = [value for (pin, state, out, mark, slew, point_load, kind), value in result.points
+                      if kind == "transition" and out == output and slew in slews
+                      and math.isclose(point_load, load, rel_tol=0, abs_tol=1e-12)]
+            expected = 2 * len(slews) * sum(1 for stimulus in self.stimuli if output in stimulus.outputs)
+            if len(values) != expected:
+                raise CharError(f"{self.where(result)}: {len(values)} transitions of {output} at {load} pF, "
+                                f"expected {expected}")
+            return max(values) * 1e9
+
+        # A pass output follows its input, so an input slower than the limit
+        # leaves the output over it at any load; such inputs are left out.
+        smallest, largest = grid.LOADS_PF[0], grid.LOADS_PF[-1]
+        ensure([smallest, largest])
+        considered = {}
+        for output in outputs:
+            considered[output] = [slew for slew in grid.SLEWS_NS if worst(output, smallest, [slew]) <= limit]
+            if not considered[output]:
+                raise CharError(f"{self.where(result)}: {output} exceeds {limit} ns at {smallest} pF for every "
+                                f"input transition")
+        excluded = sorted({slew for output in outputs for slew in grid.SLEWS_NS if slew not in considered[output]})
+
+        readings = {output: {} for output in outputs}
+        for load in grid.LOADS_PF:
+            if all((stimulus.label, slew, load) in result.simulated
+                   for stimulus in self.stimuli for slew in grid.SLEWS_NS):
+                for output in outputs:
+                    readings[output][load] = worst(output, load, considered[output])
+        found = {}
+        for _ in range(LIMIT_ROUNDS):
+            wanted = set()
+            for output in outputs:
+                if output in found:
+                    continue
+                best = load_limit(readings[output], limit, resolution)
+                if best is not None:
+                    found[output] = best
+                    continue
+                guess = next_load(readings[output], limit, resolution, 10 * grid.LOADS_PF[-1])
+                wanted.update({guess, round(guess + resolution, 9)})
+            if len(found) == len(outputs):
+                return found, excluded
+            ensure(sorted(wanted))
+            for output in outputs:
+                for load in wanted:
+                    readings[output][load] = worst(output, load, considered[output])
+        raise CharError(f"{self.where(result)}: the load limit did not close within {LIMIT_ROUNDS} rounds")
+
+    # -- Whole cell ------------------------------------------------------------
+
+    def run(self, slow_corner):
+        self.collect(self.screen() + self.statics())
+        self.choose_states()
+        self.tables()
+        self.energies()
+
+        limit_result = self.results.get(slow_corner.name)
+        if limit_result is None:
+            limit_result = CornerResult(slow_corner, self.new_arcs())
+            self.results[slow_corner.name] = limit_result
+            self.limit_only = slow_corner.name
+        else:
+            self.limit_only = None
+        self.limits, self.excluded = self.limit_search(limit_result)
+
+    def records(self, area):
+        records = {}
+        for name, result in self.results.items():
+            if name == self.limit_only:
+                continue
+            records[name] = self.record(result, area)
+        return records
+
+    def record(self, result, area):
+        corner = result.corner
+        capacitances = self.pin_capacitances(result)
+        leakage = self.leakages(result)
+        inputs = []
+        for pin in self.cell.inputs:
+            values = capacitances[pin]
+            rise = [value for (state, mark), value in values.items() if mark == "r"]
+            fall = [value for (state, mark), value in values.items() if mark == "f"]
+            every = rise + fall
+            inputs.append({
+                "name": pin,
+                "capacitance_pf": middle(every),
+                "rise_capacitance_pf": middle(rise),
+                "fall_capacitance_pf": middle(fall),
+                "spread": max(every) / min(every),
+                "one_value_fits": fits_every_state(every),
+                "states": {f"{state} {mark}": value for (state, mark), value in sorted(values.items())},
+            })
+
+        outputs = []
+        for output in self.cell.outputs:
+            entries = []
+            for arc in result.arcs:
+                if arc.output != output:
+                    continue
+                entries.append({
+                    "input": arc.input,
+                    "timing_sense": arc.sense,
+                    "side_states": [{"state": state.label, "sense": sense, "verilog": state.verilog()}
+                                    for state, sense in arc.states],
+                    "kept": [state.label for state in arc.kept],
+                    "screen_ns": {state: {f"{'rise' if rising else 'fall'} {slew} {load}": value * 1e9
+                                          for (rising, slew, load), value in sorted(figures.items())}
+                                  for state, figures in arc.screen.items()},
+                    "slews_ns": list(arc.slews),
+                    "loads_pf": list(arc.loads),
+                    "tables": {kind: [[value * 1e9 for value in row] for row in as_rows(table, arc.slews, arc.loads)]
+                               for kind, table in arc.tables.items()},
+                    "sources": {kind: as_rows(table, arc.slews, arc.loads) for kind, table in arc.sources.items()},
+                    "energy_pj": {kind: [[value * 1e12 for value in row]
+                                         for row in as_rows(table, arc.slews, arc.loads)]
+                                  for kind, table in arc.energy.items()},
+                    "bends_left": [[axis, value] for axis, value in arc.bends],
+                })
+            outputs.append({
+                "name": output,
+                "function": self.cell.function(output),
+                "pass": output in self.cell.pass_outputs,
+                "max_capacitance_pf": self.limits.get(output),
+                "arcs": entries,
+            })
+
+        states = []
+        for key, power in leakage.items():
+            when = "&".join(pin if value else f"!{pin}" for pin, value in key)
+            states.append({"when": when, "power_pw": power})
+        return {
+            "cell": self.cell.name,
+            "name": self.cell.name,
+            "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+            "netlist": str(self.netlist),
+            "area_um2": area,
+            "leakage": states,
+            "cell_leakage_pw": sum(leakage.values()) / len(leakage),
+            "inputs": inputs,
+            "outputs": outputs,
+            "max_capacitance": {"corner": SLOW, "limit_ns": grid.SLEWS_NS[-1],
+                                "excluded_input_transitions_ns": self.excluded},
+            "runs": result.runs,
+        }
+
+
+def middle(values):
+    # geometric mean of the extremes, within the same factor of both
+    return math.sqrt(min(values) * max(values))
+
+
+def fits_every_state(values, factor=CAPACITANCE_FACTOR):
+    # one value lies within the factor of every state's only while the
+    # extremes are less than its square apart
+    return max(values) / min(values) <= factor * factor
+
+
+def lef_area(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CharError(f"cannot read {path}: {error}") from error
+    sizes = re.findall(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.MULTILINE)
+    if len(sizes) != 1:
+        raise CharError(f"{path}: {len(sizes)} SIZE lines, expected one")
+    width, height = (float(value) for value in sizes[0])
+    return round(width * height, 6)
