@@ -35,7 +35,9 @@ A row whose part is not built yet names the build step that will cover it.
      - high
      - Screen each side state at five grid points, then sweep the full table for the slowest and
        any within 5% of it.
-     - The characteriser (build step 1, second half).
+     - tests/test_char_states.py gives unequal side-state results in both orders and fails if
+       the faster one is kept; the arcs check of ``signoff run signoff/zc.toml`` re-simulates the
+       slowest side state of every table of zc_xnxo2_1 at three corners.
    * - R3
      - signoff repeats the accumulator's bench for gate simulation and 50 mutants, so a 40 s bench
        costs about 40 minutes per variant.
@@ -95,15 +97,64 @@ A row whose part is not built yet names the build step that will cover it.
      - high
      - One labelled line per point, every index once with a finite value, and any failure fails
        the cell.
-     - The characteriser (build step 1, second half).
+     - tests/test_char_logs.py runs the parser on one ngspice log of each failure kind in
+       tests/cases/ and requires each to fail.
    * - R12
      - Liberty characterised on klayout-pex's netlist while signoff re-simulates the one that
        ``signoff extract`` writes.
      - high
      - Liberty from signoff's netlist, the delay matrices from klayout-pex's.
-     - The characteriser (build step 1, second half).
+     - zc/char simulates build/extracted/CELL.spice, the netlist of ``signoff extract``, and the
+       arcs check passes on it. The delay matrices on klayout-pex's netlist are not built yet.
    * - R13
      - No step wrote the specify delays, which the specification takes from Liberty.
      - medium
      - The characteriser writes the specify block, and [[rebuilt]] covers it.
-     - The characteriser (build step 1, second half).
+     - tests/test_char_views.py (every specify path takes the stated table point) and the
+       [[rebuilt]] entry of cells/*/*.v.
+
+2 Second review
+---------------
+
+A second reading of the plan and the specification, with no simulation, raised three more cases.
+Each was checked by the shortest run that shows it, and each held. The two chain figures below
+come from benches/review/chain_s_load.sp, a schematic estimate at slow_1p08V_125C (``ngspice -b``
+with the kit's .spiceinit), whose propagating bit is a carry transmission gate of 0.74/1.12 um and
+a sum stage of 0.40/0.62 um with its S pass devices gated by the carry node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - In a propagating bit the sum transmission gate hangs S, its wire and the flip-flop's D pin
+       on the carry node, and the chain bench leaves S unloaded. With 5 fF on every S the 8-bit
+       segment (sg13g2_inv_2 and eight bits) slows from 1.06 to 1.58 ns falling and from 1.28 to
+       1.90 ns rising.
+     - high
+     - The chain bench loads every S with the Liberty max_capacitance of S, which is set to cover
+       the routed S net and the flip-flop D pin, and the chain gap row and the clock use that
+       loaded run.
+     - Not built yet (build step 4). The rule stands in the pending row of zc_fa2c_1.
+   * - S2
+     - The critical path holds two pass-gate segments, and the bench covers only the second. The
+       first (sg13g2_nand2_2 and seven bits) takes 0.95 to 1.00 ns unloaded and 1.40 to 1.48 ns
+       with loaded S, as much as the second.
+     - high
+     - The clock is the larger of OpenSTA's whole carry path from flip-flop to flip-flop and a
+       slow-corner simulation of that routed path with bits 1 to 15 propagating.
+     - Not built yet (build step 5). The rule stands in the pending row of acc16.
+   * - S3
+     - The characterisation of four cells, let alone nine, does not fit the CI budget. zc_xnxo2_1
+       alone takes 245 s on 2 workers, and the projection for the first four cells is about
+       290 minutes against 12.
+     - high
+     - Each transient walks every input transition of one load, rising and falling. Further
+       levers are listed in the report on characterisation time.
+     - Still open. doc/characterisation_time.rst gives the measurement and the projection, and
+       the pending rows of zc_fa20c_1 and zc_fa2c_1 list the miss.
