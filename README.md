@@ -17,8 +17,11 @@ The table lists the cells drawn so far.
 | zc_xnxo2_1 | X = A xor B and XN = A xnor B, the 10-T module with its inverter on B | 10 | 11 sites |
 
 Each cell lives in cells/CELL/ with its schematic (CELL.cdl, written apart from the layout), its
-LEF abstract and its Verilog model. The layout is a klayout.db PCell in zc/pcells/ (library ZC),
-drawn on the template of zc/template.py, whose numbers are read from the kit.
+LEF abstract, its Verilog model with a specify block and its one-page datasheet (README.md). The
+layout is a klayout.db PCell in zc/pcells/ (library ZC), drawn on the template of zc/template.py,
+whose numbers are read from the kit. lib/ holds the Liberty of every cell at the kit's three
+corners (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C), characterised by zc/char with the
+project's own ngspice runs on the netlist that `signoff extract` writes.
 
 ## 2 Set-up and use
 
@@ -28,8 +31,11 @@ Two commands do all the work on a fresh machine with the kit in $PDK_ROOT (defau
     make test     # rebuilds from source, runs the tests and the sign-off
 
 `make` creates a Python 3.11 virtual environment in build/venv, draws build/gds/CELL.gds, writes
-build/lef/CELL.lef and extracts build/extracted/CELL.spice. `make views` copies rebuilt LEF files
-over the committed ones after a deliberate change. CI runs .ci/run, which calls `make test`.
+build/lef/CELL.lef, extracts build/extracted/CELL.spice, characterises every cell into build/lib/
+and build/verilog/ (`make lib`, on WORKERS=2 ngspice workers by default) and writes the datasheets
+into build/datasheets/ (`make datasheets`). `make views` copies the rebuilt LEF, Verilog, Liberty
+and datasheets over the committed ones after a deliberate change. CI runs .ci/run, which calls
+`make test` and prints the time of every stage.
 
 ## 3 Sign-off
 
@@ -43,5 +49,13 @@ the pending list and the limits with their locked copies.
 ## 4 Tools and packages
 
 The flow uses the tools of the machine: KLayout (klayout.db 0.30.12 from PyPI), ngspice with the
-kit's OSDI models, Magic, Netgen, Icarus Verilog, Yosys and OpenSTA. Python packages are pinned in
-pyproject.toml and installed by `make setup`.
+kit's OSDI models, Magic, Netgen, Icarus Verilog, Yosys and OpenSTA. Liberty is written through the
+PyPI package liberty-parser. Python packages are pinned in pyproject.toml and installed by
+`make setup`.
+
+## 5 Documents
+
+The doc/ folder holds the project's own review table of the plan (design_review.rst), the sizing
+of zc_xnxo2_1 (sizing_xnxo2.rst), its pass-node levels beside the kit's XOR and XNOR cells
+(pass_node_levels.rst) and the cost of characterisation against the CI budget
+(characterisation_time.rst).
