@@ -158,3 +158,72 @@ a sum stage of 0.40/0.62 um with its S pass devices gated by the carry node.
        levers are listed in the report on characterisation time.
      - Still open. doc/characterisation_time.rst gives the measurement and the projection, and
        the pending rows of zc_fa20c_1 and zc_fa2c_1 list the miss.
+
+3 Review of the changes
+-----------------------
+
+The changes that the second review brought into the plan (the S rows above, the characterisation
+method of zc/char and the specify block written from Liberty) were reviewed once more by a reviewer
+with no part in them, who read only the specification, the plan and the changes. The reviewer's
+runs were schematic models at slow_1p08V_125C unless a row says otherwise. The table keeps every
+fault that was shown with a failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The max_capacitance rule of the characteriser gives S of a full adder about 22 fF edge by
+       edge or about 213 fF at 1.263 ns, far from the 5 fF that S1 expects. Loaded with 213 fF
+       on every S, the 8-bit segment would take 19 to 27 ns.
+     - high
+     - The S load is stated once, as the routed S net plus the flip-flop D pin with a margin, for
+       the bench and for Liberty alike. The transition rule only bounds it, taken over the input
+       transitions below the largest, so the result no longer hinges on the few ps by which a
+       pass output exceeds 2.5074 ns at the largest input transition.
+     - zc/char takes the rule over the smaller input transitions now. The S load stands in the
+       pending row of zc_fa20c_1 (build step 2).
+   * - F2
+     - The pass-gate chain is slowest cold. The whole path with bits 1 to 15 propagating and
+       5 fF on every S takes 4.73 ns rising at ss, 1.08 V and 125 C, and 5.39 ns at -40 C, while a
+       kit nand2 chain moves by 1%. OpenSTA has only the kit's slow and hot Liberty.
+     - high
+     - The chain bench and the whole-path simulation also run at ss, 1.08 V and -40 C, and the
+       clock takes the worst corner.
+     - Not built yet (build step 5). The rule stands in the pending row of acc16.
+   * - F3
+     - S15 arrives with a transition of 2.49 to 2.52 ns, where the flip-flop's setup is 0.39 to
+       0.83 ns. A clock taken from clock-to-D arrival comes out 10 to 15% short.
+     - medium
+     - The simulated figure is the shortest period at which the capturing flip-flop stores the
+       right sum.
+     - Not built yet (build step 5). The rule stands in the pending row of acc16.
+   * - F4
+     - With S loaded, the zc carry path from clock to S15 takes 4.10 to 4.73 ns at slow, against
+       3.17 ns from clock to D for the same accumulator mapped onto kit cells only. A repeater
+       every 4 bits and an isolated S bring it to 2.51 to 2.86 ns.
+     - high
+     - A whole-path schematic is timed against the kit-only mapping before the full adder's
+       layout, starting from a repeater every 4 bits and an isolated S. If the zc variant still
+       loses, the comparison is listed as a miss.
+     - Not built yet (build steps 2 and 5). The rule stands in the pending rows of zc_fa20c_1 and
+       acc16.
+   * - F5
+     - The characterisation measured in S3 leaves CI at about 333 minutes against 60. ngspice
+       starts in 0.19 s and seven loads in one deck save only 15%, so the number of runs must
+       fall.
+     - high
+     - Pick each arc's side state from the delay matrices or from one short screening run, and
+       measure again on the two-bit slice.
+     - Still open, with S3.
+   * - F6
+     - The D pin of sg13g2_dfrbpq_1 is 1.345 fF in the kit's slow Liberty, not 2.3 fF, which is
+       the clock pin's fall capacitance.
+     - low
+     - 1.35 fF is quoted.
+     - The pending row of zc_fa20c_1.

@@ -409,17 +409,19 @@ class Characteriser:
                                 f"expected {expected}")
             return max(values) * 1e9
 
-        # A pass output follows its input, so an input slower than the limit
-        # leaves the output over it at any load; such inputs are left out.
+        # A pass output follows its input, so the largest input transition
+        # leaves it at the limit by a few ps at any load. The limit is taken
+        # over the smaller input transitions, so it does not hinge on those ps.
         smallest, largest = grid.LOADS_PF[0], grid.LOADS_PF[-1]
         ensure([smallest, largest])
+        below = [slew for slew in grid.SLEWS_NS if slew < limit]
         considered = {}
         for output in outputs:
-            considered[output] = [slew for slew in grid.SLEWS_NS if worst(output, smallest, [slew]) <= limit]
-            if not considered[output]:
-                raise CharError(f"{self.where(result)}: {output} exceeds {limit} ns at {smallest} pF for every "
-                                f"input transition")
-        excluded = sorted({slew for output in outputs for slew in grid.SLEWS_NS if slew not in considered[output]})
+            if worst(output, smallest, below) > limit:
+                raise CharError(f"{self.where(result)}: {output} exceeds {limit} ns at {smallest} pF for an "
+                                f"input transition below it")
+            considered[output] = below
+        excluded = sorted(slew for slew in grid.SLEWS_NS if slew not in below)
 
         readings = {output: {} for output in outputs}
         for load in grid.LOADS_PF:

@@ -5,11 +5,11 @@
 # max_capacitance of an output driven only through pass devices is the largest
 # load, rounded down to 1 fF, at which its worst transition at the slow corner
 # (every side state, both edges) stays within the index's largest input
-# transition, 2.5074 ns. A pass output follows its input, so an input
-# transition at which the output passes that bound already at the index's
-# smallest load is left out of the worst case, and the JSON record lists it.
-# Every output is loaded alike while the load is found, and the value is
-# written at every corner.
+# transition, 2.5074 ns, taken over every smaller input transition. A pass
+# output follows its input, so at the largest input transition it sits at the
+# bound by a few ps whatever the load, and that input is left out. Every output
+# is loaded alike while the load is found, and the value is written at every
+# corner.
 
 from liberty.types import Attribute, EscapedString, Group
 
