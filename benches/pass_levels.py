@@ -11,6 +11,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from zc.char import logs  # noqa: E402
+
 WINDOWS      = 13
 RAIL_MARGIN  = 0.10
 SETTLE_LIMIT = 1e-3
@@ -73,53 +77,14 @@ def figure_names():
 
 # -- ngspice output ------------------------------------------------------------
 
-NGSPICE_FAULTS = (
-    re.compile(r"\berror\b", re.IGNORECASE),
-    re.compile(r"failed", re.IGNORECASE),
-    re.compile(r"timestep too small", re.IGNORECASE),
-    re.compile(r"singular matrix", re.IGNORECASE),
-    re.compile(r"could not find", re.IGNORECASE),
-    re.compile(r"\babort", re.IGNORECASE),
-)
-OWN_NAME = re.compile(r"^\s*((?:" + "|".join(CELLS) + r")_[a-z]+_(?:end|mid)\d+)\b", re.IGNORECASE)
-MEASURE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+OWN_NAME = r"(?:" + "|".join(CELLS) + r")_[a-z]+_(?:end|mid)\d+"
 
 
 def parse_measures(text, source="run.log"):
-    if text is None or not text.strip():
-        raise LevelsError(f"{source}: no ngspice output")
-
-    for line in text.splitlines():
-        for pattern in NGSPICE_FAULTS:
-            if pattern.search(line):
-                raise LevelsError(f"{source}: ngspice reported: {line.strip()}")
-
-    values = {}
-    for line in text.splitlines():
-        if not OWN_NAME.match(line):
-            continue
-        match = MEASURE_LINE.match(line)
-        if not match:
-            raise LevelsError(f"{source}: unparsed measure line: {line.strip()}")
-        name, raw = match.group(1).lower(), match.group(2)
-        try:
-            value = float(raw)
-        except ValueError as error:
-            raise LevelsError(f"{source}: measure {name} has no number: {raw}") from error
-        if not math.isfinite(value):
-            raise LevelsError(f"{source}: measure {name} is not finite: {raw}")
-        if name in values:
-            raise LevelsError(f"{source}: measure {name} printed twice")
-        values[name] = value
-
-    expected = expected_measures()
-    missing = sorted(expected - set(values))
-    if missing:
-        raise LevelsError(f"{source}: {len(missing)} measures missing, first {missing[0]}")
-    unknown = sorted(set(values) - expected)
-    if unknown:
-        raise LevelsError(f"{source}: unexpected measure {unknown[0]}")
-    return values
+    try:
+        return logs.parse_log(text, expected_measures(), source, label=OWN_NAME)
+    except logs.LogError as error:
+        raise LevelsError(str(error)) from None
 
 
 # -- Vectors and levels --------------------------------------------------------

@@ -19,6 +19,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from zc.char import logs  # noqa: E402
+
 CELL = "zc_xnxo2_1"
 CELL_CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
 WALK_DECK = ROOT / "benches" / "xnxo2_sizing.sp"
@@ -81,15 +85,7 @@ PASS_P    = tuple(range(420, 1121, 100))
 INVERTERS = ((420, 640), (550, 840), (740, 1120), None)
 BATCH     = 16
 
-NGSPICE_FAULTS = (
-    re.compile(r"\berror\b", re.IGNORECASE),
-    re.compile(r"failed", re.IGNORECASE),
-    re.compile(r"timestep too small", re.IGNORECASE),
-    re.compile(r"singular matrix", re.IGNORECASE),
-    re.compile(r"could not find", re.IGNORECASE),
-)
-MEASURE_LINE = re.compile(r"^\s*(k\d+_\w+)\s*=\s*(\S+)", re.IGNORECASE)
-OWN_NAME = re.compile(r"^\s*k\d+_", re.IGNORECASE)
+OWN_NAME = r"k\d+_\w+"
 
 
 class BenchError(Exception):
@@ -404,40 +400,10 @@ def check_deck(corner, cell, edges):
 # -- ngspice output ------------------------------------------------------------
 
 def parse_measures(text, expected, source="ngspice"):
-    if text is None or not text.strip():
-        raise BenchError(f"{source}: no ngspice output")
-
-    for line in text.splitlines():
-        for pattern in NGSPICE_FAULTS:
-            if pattern.search(line):
-                raise BenchError(f"{source}: ngspice reported: {line.strip()}")
-
-    values = {}
-    for line in text.splitlines():
-        if not OWN_NAME.match(line):
-            continue
-        match = MEASURE_LINE.match(line)
-        if not match:
-            raise BenchError(f"{source}: unparsed measure line: {line.strip()}")
-        name, raw = match.group(1).lower(), match.group(2)
-        try:
-            value = float(raw)
-        except ValueError as error:
-            raise BenchError(f"{source}: measure {name} has no number: {raw}") from error
-        if not math.isfinite(value):
-            raise BenchError(f"{source}: measure {name} is not finite: {raw}")
-        if name in values:
-            raise BenchError(f"{source}: measure {name} printed twice")
-        values[name] = value
-
-    expected = {name.lower() for name in expected}
-    missing = sorted(expected - set(values))
-    if missing:
-        raise BenchError(f"{source}: {len(missing)} measures missing, first {missing[0]}")
-    unknown = sorted(set(values) - expected)
-    if unknown:
-        raise BenchError(f"{source}: unexpected measure {unknown[0]}")
-    return values
+    try:
+        return logs.parse_log(text, expected, source, label=OWN_NAME)
+    except logs.LogError as error:
+        raise BenchError(str(error)) from None
 
 
 # -- Figures and picks ---------------------------------------------------------

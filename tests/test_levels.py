@@ -111,7 +111,7 @@ def test_missing_supply_fails(monkeypatch, capsys):
 
 def test_empty_output_fails():
     for text in ("", None, "\n\n"):
-        with pytest.raises(LevelsError, match="no ngspice output"):
+        with pytest.raises(LevelsError, match="ngspice wrote nothing"):
             pass_levels.parse_measures(text)
 
 
@@ -131,7 +131,7 @@ def test_garbled_value_fails(capsys):
 
 def test_garbled_line_fails():
     text = case("pass_levels_typ.out").replace("xnxo2_xn_end04      =", "xnxo2_xn_end04")
-    with pytest.raises(LevelsError, match="unparsed"):
+    with pytest.raises(LevelsError, match="is not .label = value."):
         pass_levels.parse_measures(text)
 
 
@@ -139,13 +139,13 @@ def test_failed_measure_fails():
     lines = [line for line in case("pass_levels_typ.out").splitlines() if not line.startswith("xor2_x_end09")]
     lines.append("Error: measure  xor2_x_end09  find(AT) : out of interval")
     lines.append(" .meas tran xor2_x_end09 find v(xor2_x) at={10*hold-10p} failed!")
-    with pytest.raises(LevelsError, match="ngspice reported"):
+    with pytest.raises(LevelsError, match=r"line \d+: "):
         pass_levels.parse_measures("\n".join(lines))
 
 
 def test_timestep_too_small_fails():
     text = case("pass_levels_typ.out") + "\ndoAnalyses: TRAN:  Timestep too small; time = 1.2e-08\n"
-    with pytest.raises(LevelsError, match="ngspice reported"):
+    with pytest.raises(LevelsError, match=r"line \d+: "):
         pass_levels.parse_measures(text)
 
 

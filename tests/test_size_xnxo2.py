@@ -55,7 +55,7 @@ def test_real_output_parses(walk):
 
 def test_empty_output_fails(walk):
     for text in ("", None, "\n\n"):
-        with pytest.raises(BenchError, match="no ngspice output"):
+        with pytest.raises(BenchError, match="ngspice wrote nothing"):
             size_xnxo2.parse_measures(text, walk[2])
 
 
@@ -73,7 +73,7 @@ def test_garbled_value_fails(walk):
 
 def test_garbled_line_fails(walk):
     text = case("xnxo2_walk_typ.out").replace("k0_e_4_x_last       =", "k0_e_4_x_last")
-    with pytest.raises(BenchError, match="unparsed"):
+    with pytest.raises(BenchError, match="is not .label = value."):
         size_xnxo2.parse_measures(text, walk[2])
 
 
@@ -85,13 +85,13 @@ def test_non_finite_value_fails(walk):
 
 
 def test_failed_measure_fails(walk):
-    with pytest.raises(BenchError, match="ngspice reported"):
+    with pytest.raises(BenchError, match=r"line \d+: "):
         size_xnxo2.parse_measures(case("xnxo2_walk_typ_sense.out"), walk[2])
 
 
 def test_timestep_too_small_fails(walk):
     text = case("xnxo2_walk_typ.out") + "\ndoAnalyses: TRAN:  Timestep too small; time = 3.1e-09\n"
-    with pytest.raises(BenchError, match="ngspice reported"):
+    with pytest.raises(BenchError, match=r"line \d+: "):
         size_xnxo2.parse_measures(text, walk[2])
 
 

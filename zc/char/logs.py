@@ -15,16 +15,18 @@ FAULTS = (
     re.compile(r"can't parse", re.IGNORECASE),
     re.compile(r"\babort", re.IGNORECASE),
 )
-OWN_LABEL = re.compile(r"^\s*(zc[a-z]_[a-z0-9_]+)\b", re.IGNORECASE)
-LABELLED = re.compile(r"^\s*(zc[a-z]_[a-z0-9_]+)\s*=\s*(\S+)(\s.*)?$", re.IGNORECASE)
+CHARACTERISER_LABEL = r"zc[a-z]_[a-z0-9_]+"
 
 
 class LogError(Exception):
     pass
 
 
-def parse_log(text, expected, where):
-    # where names the run folder and deck, so every message points at the run
+def parse_log(text, expected, where, label=CHARACTERISER_LABEL):
+    # where names the run folder and deck, so every message points at the run;
+    # label is the pattern of the names that the deck prints
+    own_label = re.compile(rf"^\s*({label})\b", re.IGNORECASE)
+    labelled = re.compile(rf"^\s*({label})\s*=\s*(\S+)(\s.*)?$", re.IGNORECASE)
     if text is None or not text.strip():
         raise LogError(f"{where}: ngspice wrote nothing")
 
@@ -36,9 +38,9 @@ def parse_log(text, expected, where):
     expected = {label.lower() for label in expected}
     values = {}
     for number, line in enumerate(text.splitlines(), 1):
-        if not OWN_LABEL.match(line):
+        if not own_label.match(line):
             continue
-        match = LABELLED.match(line)
+        match = labelled.match(line)
         if not match:
             raise LogError(f"{where}: line {number} is not 'label = value': {line.strip()}")
         label, raw = match.group(1).lower(), match.group(2)
