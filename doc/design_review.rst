@@ -163,10 +163,10 @@ a sum stage of 0.40/0.62 um with its S pass devices gated by the carry node.
 -----------------------
 
 The changes that the second review brought into the plan (the S rows above, the characterisation
-method of zc/char and the specify block written from Liberty) were reviewed once more by a reviewer
-with no part in them, who read only the specification, the plan and the changes. The reviewer's
-runs were schematic models at slow_1p08V_125C unless a row says otherwise. The table keeps every
-fault that was shown with a failing case.
+method of zc/char and the specify block written from Liberty) were reviewed once more, apart from
+their design and from the specification, the plan and the changes alone. The runs of that review
+were schematic models at slow_1p08V_125C unless a row says otherwise. The table keeps every fault
+that was shown with a failing case.
 
 .. list-table::
    :header-rows: 1
