@@ -8,20 +8,16 @@ import itertools
 import json
 import math
 import os
-import queue
 import re
-import shutil
-import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from zc.char import logs  # noqa: E402
+from zc.char import logs, runs  # noqa: E402
 
 CELL = "zc_xnxo2_1"
 CELL_CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
@@ -54,7 +50,6 @@ RAMP         = 100e-12
 STEP         = 10e-12
 LEVEL_PROBE  = 20e-12
 WIRE_LOAD    = 2e-15
-RUN_TIMEOUT  = 300
 
 LEVEL_MARGIN = 0.10
 DELAY_AGREE  = 0.02
@@ -514,43 +509,29 @@ def figures_of(copy, values, vdd, edges):
 
 # -- Runs ----------------------------------------------------------------------
 
-class RunPool:
+@dataclass
+class PlainDeck:
+    name: str
+    body: str
+    labels: dict
+    where: str = ""
+
+    def text(self):
+        return self.body
+
+
+class RunPool(runs.Pool):
+    """The characteriser's pool, taking plain deck text and measure names."""
+
     def __init__(self, workers):
-        if shutil.which("ngspice") is None:
-            raise BenchError("ngspice not found on PATH")
-        spiceinit = kit_file("libs.tech", "ngspice", ".spiceinit")
-        shutil.rmtree(RUNS, ignore_errors=True)
-        self.folders = queue.Queue()
-        for index in range(workers):
-            folder = RUNS / f"worker{index}"
-            folder.mkdir(parents=True)
-            shutil.copy(spiceinit, folder / ".spiceinit")
-            self.folders.put(folder)
-        self.environment = dict(os.environ, PDK=KIT)
-        self.executor = ThreadPoolExecutor(max_workers=workers)
+        super().__init__(RUNS, workers, label=OWN_NAME)
 
     def submit(self, name, deck, expected):
-        return self.executor.submit(self._run, name, deck, expected)
+        plain = PlainDeck(name, deck, {label.lower(): label.lower() for label in expected})
+        return self.executor.submit(self._values, plain)
 
-    def _run(self, name, deck, expected):
-        folder = self.folders.get()
-        try:
-            (folder / f"{name}.sp").write_text(deck)
-            try:
-                done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=self.environment,
-                                      capture_output=True, text=True, timeout=RUN_TIMEOUT)
-            except subprocess.TimeoutExpired as error:
-                raise BenchError(f"{name}: ngspice ran past {RUN_TIMEOUT} s") from error
-            text = done.stdout + done.stderr
-            (folder / f"{name}.out").write_text(text)
-            if done.returncode != 0:
-                raise BenchError(f"{name}: ngspice exited with {done.returncode} (see {folder / name}.out)")
-            return parse_measures(text, expected, f"{folder.name}/{name}")
-        finally:
-            self.folders.put(folder)
-
-    def close(self):
-        self.executor.shutdown(cancel_futures=True)
+    def _values(self, deck):
+        return {label: value for label, (_, value) in self._run(deck).items()}
 
 
 def kit_copy(index, name, function):
@@ -766,7 +747,7 @@ def main(argv=None):
 
         selected = pick_sizing([(sizing, all(sweep[(sizing, corner.name)].levels_pass() for corner in CORNERS),
                                  sweep[(sizing, SLOW)].worst().delay) for sizing in grid])
-    except BenchError as error:
+    except (BenchError, runs.RunError) as error:
         print(f"size_xnxo2: FAILED: {error}", file=sys.stderr)
         return 1
 

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .corners import KIT
-from .logs import LogError, parse_log
+from .logs import CHARACTERISER_LABEL, LogError, parse_log
 
 
 class RunError(Exception):
@@ -28,7 +28,7 @@ def kit_spiceinit():
 
 
 class Pool:
-    def __init__(self, folder, workers):
+    def __init__(self, folder, workers, label=CHARACTERISER_LABEL):
         if workers < 1:
             raise RunError(f"{workers} workers cannot run anything")
         if shutil.which("ngspice") is None:
@@ -45,6 +45,7 @@ class Pool:
             shutil.copy(spiceinit, worker / ".spiceinit")
             self.folders.put(worker)
 
+        self.label = label
         self.environment = dict(os.environ, PDK=KIT)
         self.executor = ThreadPoolExecutor(max_workers=workers)
 
@@ -66,7 +67,7 @@ class Pool:
             if done.returncode != 0:
                 raise RunError(f"{where}: ngspice exited with {done.returncode}")
             try:
-                values = parse_log(log, deck.labels, where)
+                values = parse_log(log, deck.labels, where, label=self.label)
             except LogError as error:
                 raise RunError(str(error)) from None
             return {label: (deck.labels[label], value) for label, value in values.items()}
