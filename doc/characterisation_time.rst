@@ -10,8 +10,9 @@ Characterisation time
 
 zc_xnxo2_1 was characterised at its three corners by ``python3 -m zc.char zc_xnxo2_1 --workers 2``
 on build/extracted/zc_xnxo2_1.spice. Each transient holds one stimulus and one load and walks
-every input transition, rising and falling, so one run fills a row of a table for both edges. The
-runs of one corner divide as follows.
+every input transition, rising and falling, so one run fills a row of a table for both edges. Side
+states are kept on delay and on transition apart (design review H1), and every input's charge is
+taken at 1 fF and again at 23.4 fF (H4). The runs of one corner divide as follows.
 
 .. list-table::
    :header-rows: 1
@@ -21,28 +22,35 @@ runs of one corner divide as follows.
      - Count
    * - side-state screening at five grid points
      - 12
-   * - leakage and pin charge
-     - 5
-   * - full tables on the kit's seven loads
-     - 28
-   * - loads added where a table bends
-     - 44
+   * - leakage
+     - 1
+   * - pin charge at 1 fF and at 23.4 fF
+     - 8
+   * - full tables and loads added where a table bends
+     - 80
    * - max_capacitance search (slow corner only)
-     - 22
+     - 20
 
-The typ and fast corners take 89 runs each and the slow corner 111, 289 in all. The table below
-gives the wall time of the whole command on 2 workers.
+The typ and fast corners take 101 runs each and the slow corner 121, 323 in all. The table below
+gives the wall time of the whole command on 2 workers, before and after the repair of the first
+cell's review.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 14
+   :widths: 50 14 14
 
    * - Run
+     - Runs
      - Wall time (s)
-   * - characterisation stage of ``make test`` (.ci/stage characterisation)
+   * - characterisation stage of ``make test`` before the repair
+     - 289
      - 245
-   * - three separate runs of the same command while the characteriser was written
-     - 214, 231, 244
+   * - ``make all`` before the repair, on the machine of the repair
+     - 289
+     - 314
+   * - the command above after the repair, on the same machine
+     - 323
+     - 319
 
 The machine was shared with other runs during all of them, so these are upper figures.
 

@@ -227,3 +227,115 @@ that was shown with a failing case.
      - low
      - 1.35 fF is quoted.
      - The pending row of zc_fa20c_1.
+
+4 Review of the first cell
+--------------------------
+
+The views of zc_xnxo2_1 were then run the way a user's flow and an independent deck would read them:
+an own ngspice deck at a grid point and between grid points at typ and slow, yosys-abc, and a small
+block of 22 cells through ORFS to detailed routing. Four defects came out, each repaired in the
+characteriser or the LEF writer that every later cell shares.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - In the A arcs the side state in which the output follows A through a transmission gate has
+       the shorter delay and the slower edge. Screening on delay dropped it, so A to XN fall at
+       0.9 ns and 0.14 pF read 830 ps in Liberty against 1114 ps simulated.
+     - high
+     - Side states are kept on delay and on transition apart, and each table point takes the
+       largest delay and, separately, the largest transition over the kept states.
+     - tests/test_char_states.py (two states, one slower in delay and the other in transition,
+       in both orders) and test_a_to_xn_fall_transition_between_points in
+       tests/test_char_second_way.py, which interpolates the rebuilt Liberty at 0.9 ns and
+       0.14 pF and compares it with a separate deck.
+   * - H2
+     - yosys-abc aborts (exit 134) on every Liberty file, because tables of 13 x 9 and 13 x 13
+       indices name the 7 x 7 template, so ORFS synthesis stops for any design that reads the
+       library.
+     - high
+     - A template for every distinct pair of indices, named by its sizes.
+     - tests/test_abc_read.py reads each committed file beside the kit's of the same corner and
+       requires every cell in the listing, and fails on the two bad cases of tests/cases/.
+   * - H3
+     - No LEF pin carries ANTENNAGATEAREA or ANTENNADIFFAREA, so the router's antenna check
+       cannot see a net that ends on a zc input.
+     - medium
+     - zc/lef.py computes both from the layout on each pin's net and writes them in the kit's
+       syntax.
+     - tests/test_lef.py, with the gate area of A compared with the PCell's device sizes.
+   * - H4
+     - With 23.4 fF on X and XN, A's driver supplies about 29 fF of charge over an edge, against
+       7.3 fF in Liberty. The same holds for B on one edge in each side state, because X follows
+       B through one pMOS when A is 0 and XN through one nMOS when A is 1.
+     - medium
+     - The characteriser measures every input's charge at 23.4 fF, and the datasheet states it
+       for each input whose driver carries the output's load. The accumulator's clock comes
+       from a whole-path simulation.
+     - tests/test_char_pass_load.py (the rule) and tests/test_datasheet.py (the row). The
+       whole-path simulation comes with the accumulator (build step 5).
+
+5 Review of the changed plan
+----------------------------
+
+Sections 7 to 10 of the plan changed after the first cell (walk decks, a load index for each cell,
+a template for each index pair, the whole-path study and the budget). One fresh reviewer read the
+specification and the changed plan alone and showed five faults, each now fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - zc_fa2c_1 has 16 side states an input. Screening each at five points costs about 1,650
+       worker-seconds, 14 minutes on 2 workers for one cell against 10 minutes for four.
+     - high
+     - Side states that differ only in inputs outside the arc's path are screened as one group,
+       and the tie is confirmed once. zc_fa20c_1's measured time sets the slice's index before
+       it is drawn.
+     - The characteriser's rebuild on walks (build step 2, second half) and the slice (build
+       step 4).
+   * - C2
+     - The chain is slower at ss, 1.08 V and -40 C than at 125 C, while Liberty, the flow and the
+       kit comparison are hot. A clock from the hot figure would miss by about 0.2 ns.
+     - high
+     - The chain bench and the routed path are simulated at -40 C too, the clock takes the
+       largest, and the kit side at -40 C is simulated from the kit's SPICE cells.
+     - The whole-path study (build step 2), the chain bench (build step 3) and the accumulator
+       (build step 5).
+   * - C3
+     - A window of 0.15 ns + 45 ns/pF x load ends 195 ps after a fast ramp at 1 fF, while an arc
+       of the slice through the XOR module and two pass stages reaches 80% later at slow.
+     - medium
+     - The window is set per cell and corner, a point fails unless every output and pass node is
+       within 2% of its rail at the window's end, and the 1% check against a 1 ps reference is
+       repeated on the slice at slow.
+     - The characteriser's rebuild on walks (build step 2, second half) and the slice (build
+       step 4).
+   * - C4
+     - The release column of the budget summed to exactly 60 minutes and left out the third
+       accumulator flow.
+     - medium
+     - The flows row holds three variants, characterisation is held to 15 minutes, and the total
+       is 54 minutes.
+     - .ci/run's stage times at the release.
+   * - C5
+     - yosys-abc exits 0 on a missing file and on a template it cannot find, and refuses a
+       library of fewer than three cell classes, so neither its exit status nor a read of our
+       file alone proves anything.
+     - medium
+     - Each file is read with the kit's of the same corner, the library is printed, and every zc
+       cell must be listed with no "cannot" or "failed" line.
+     - tests/test_abc_read.py (this repair).

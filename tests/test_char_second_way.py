@@ -36,7 +36,16 @@ def ramp(level_before, slew):
     return f"pwl(0 {level_before} {T0:.6e} {level_before} {T0 + full:.6e} {after})"
 
 
-def deck(title, sources, load, measures):
+def bilinear(index_1, index_2, values, x, y):
+    i = next(k for k in range(len(index_1) - 1) if index_1[k] <= x <= index_1[k + 1])
+    j = next(k for k in range(len(index_2) - 1) if index_2[k] <= y <= index_2[k + 1])
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+def deck(title, sources, load, measures, window=WINDOW):
     # typical corner, kit models through the run folder's .spiceinit
     return "\n".join([
         f"* {title}",
@@ -49,7 +58,7 @@ def deck(title, sources, load, measures):
         "xcell a b x xn vdd 0 zc_xnxo2_1",
         f"cx x 0 {load}",
         f"cxn xn 0 {load}",
-        f".tran 1p {T0 + WINDOW:.6e} 0 1p",
+        f".tran 1p {T0 + window:.6e} 0 1p",
         *measures,
         ".control",
         "set num_threads=1",
@@ -75,7 +84,7 @@ def simulate(folder, name, text):
     return {name: float(value) for name, value in values.items()}
 
 
-def liberty_entry(pin, related, group, kind, slew, load):
+def liberty_table(pin, related, group, kind):
     library = parse_liberty(built(LIBRARY).read_text())
     cell = library.get_group("cell", "zc_xnxo2_1")
     entries = [entry for entry in cell.get_group("pin", pin).get_groups(group)
@@ -84,7 +93,12 @@ def liberty_entry(pin, related, group, kind, slew, load):
     table = entries[0].get_group(kind)
     slews = [float(value) for value in table["index_1"][0].value.split(",")]
     loads = [float(value) for value in table["index_2"][0].value.split(",")]
-    return table.get_array("values")[slews.index(slew)][loads.index(load)]
+    return slews, loads, table.get_array("values")
+
+
+def liberty_entry(pin, related, group, kind, slew, load):
+    slews, loads, values = liberty_table(pin, related, group, kind)
+    return values[slews.index(slew)][loads.index(load)]
 
 
 # -- Delay ---------------------------------------------------------------------
@@ -101,6 +115,24 @@ def test_a_to_x_rise_delay(tmp_path):
     table = liberty_entry("X", "A", "timing", "cell_rise", 0.0966, 0.0234)
     assert delays[0] != pytest.approx(delays[1], rel=0.2)
     assert table == pytest.approx(max(delays) * 1e9, rel=AGREE)
+
+
+# -- Transition ----------------------------------------------------------------
+
+def test_a_to_xn_fall_transition_between_points(tmp_path):
+    # XN falls when A falls under B = 1, through the transmission gate that
+    # carries A's slope, and when A rises under B = 0, through one device
+    # from BN. The first has the shorter delay and the slower edge.
+    slew, load = 0.9e-9, 0.14e-12
+    transitions = []
+    for b, a_before in ((VDD, VDD), (0, 0)):
+        text = deck("A to XN fall transition", [f"va a 0 {ramp(a_before, slew)}", f"vb b 0 {b}"], load,
+                    [".meas tran tf trig v(xn) val=0.96 fall=1 targ v(xn) val=0.24 fall=1"], window=8e-9)
+        transitions.append(simulate(tmp_path, f"transition_b{int(b > 0)}", text)["tf"])
+    slews, loads, values = liberty_table("XN", "A", "timing", "fall_transition")
+    table = bilinear(slews, loads, values, 0.9, 0.14)
+    assert transitions[0] > 1.2 * transitions[1]
+    assert table == pytest.approx(max(transitions) * 1e9, rel=0.05)
 
 
 # -- Pin capacitance -----------------------------------------------------------
@@ -120,15 +152,21 @@ def test_b_capacitance_under_a_low(tmp_path):
 # -- Energy --------------------------------------------------------------------
 
 def test_a_to_xn_rise_energy(tmp_path):
-    # A falls under B = 0: XN rises through the pMOS from BN, so the supply
-    # charges its load, and X falls at the same edge, so the edge's energy is
-    # shared by the two outputs.
+    # XN rises when A falls under B = 0, through the pMOS from BN, so the
+    # supply charges its load, and when A rises under B = 1, through the
+    # transmission gate from A's driver. X switches at the same edge, so each
+    # edge's energy is shared by the two outputs, and the table holds the
+    # mean over both kept side states.
     slew, load = 0.0966e-9, 1e-15
-    text = deck("A falls under B = 0", [f"va a 0 {ramp(VDD, slew)}", "vb b 0 0"], load,
-                [f".meas tran charge integ i(vvdd) from={T0:.6e} to={T0 + WINDOW:.6e}",
-                 f".meas tran rest find i(vvdd) at={T0 + WINDOW:.6e}"])
-    values = simulate(tmp_path, "energy", text)
-    supplied = VDD * -(values["charge"] - values["rest"] * WINDOW)
-    internal = supplied - load * VDD * VDD
+    energies = []
+    for b, a_before, supply_charges_xn in ((0, VDD, True), (VDD, 0, False)):
+        text = deck("A edge that raises XN", [f"va a 0 {ramp(a_before, slew)}", f"vb b 0 {b}"], load,
+                    [f".meas tran charge integ i(vvdd) from={T0:.6e} to={T0 + WINDOW:.6e}",
+                     f".meas tran rest find i(vvdd) at={T0 + WINDOW:.6e}"])
+        values = simulate(tmp_path, f"energy_b{int(b > 0)}", text)
+        supplied = VDD * -(values["charge"] - values["rest"] * WINDOW)
+        internal = supplied - (load * VDD * VDD if supply_charges_xn else 0.0)
+        energies.append(internal / 2)
     table = liberty_entry("XN", "A", "internal_power", "rise_power", 0.0966, 0.001)
-    assert table == pytest.approx(internal / 2 * 1e12, rel=AGREE)
+    assert energies[0] > 2 * abs(energies[1])
+    assert table == pytest.approx(sum(energies) / 2 * 1e12, rel=AGREE)

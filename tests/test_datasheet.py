@@ -75,3 +75,37 @@ def test_transistor_count_of_an_empty_netlist_fails(tmp_path):
     path.write_text(".SUBCKT empty A VDD VSS\n.ENDS\n")
     with pytest.raises(ds.DatasheetError):
         ds.transistor_count(path)
+
+
+# -- Pass inputs ---------------------------------------------------------------
+
+def pin(name, capacitance, loaded, passes):
+    return {"name": name, "capacitance_pf": capacitance,
+            "loaded": {"load_pf": 0.0234, "capacitance_pf": loaded, "state": "b0 r", "growth_pf": 0.0,
+                       "passes": passes}}
+
+
+def chars(passes_b):
+    inputs = [pin("A", 0.0073, 0.028, True), pin("B", 0.0092, 0.0095, passes_b)]
+    return {corner: {"inputs": inputs} for corner in ds.CORNERS}
+
+
+def test_pass_row_present_for_a_and_absent_for_a_pin_that_does_not_pass():
+    text = "\n".join(ds.pass_inputs(chars(False)))
+    assert "| A | 23.4 | 7.30 | 28.00 | 28.00 | b0 r |" in text
+    assert "| B |" not in text
+    assert "23.4 fF on every output" in text
+
+
+def test_no_pass_input_gives_no_sentence():
+    data = chars(False)
+    for corner in ds.CORNERS:
+        data[corner]["inputs"] = [data[corner]["inputs"][1]]
+    assert ds.pass_inputs(data) == []
+
+
+def test_pin_without_loaded_charge_fails():
+    data = chars(False)
+    del data[ds.CORNERS[0]]["inputs"][0]["loaded"]
+    with pytest.raises(ds.DatasheetError):
+        ds.pass_inputs(data)

@@ -3,12 +3,16 @@
 # =============================================================================
 
 import re
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from zc import lef, template
+from zc import gds, lef, pcells, template
 from zc.lef import LefError, write_lef
+from zc.pcells import devices
+
+ROOT = Path(__file__).resolve().parents[1]
 
 # -- Drawing -------------------------------------------------------------------
 
@@ -272,3 +276,166 @@ def test_command_line_failure_writes_nothing(tmp_path, monkeypatch, capsys):
     assert lef.main(["zc_toy_1"]) == 1
     assert "no prBoundary" in capsys.readouterr().err
     assert not (tmp_path / "cells" / "zc_toy_1" / "zc_toy_1.lef").exists()
+
+
+# -- Antenna areas -------------------------------------------------------------
+
+A_POLY = [(0.50, 1.50, 0.80, 1.80), (0.585, 0.20, 0.715, 1.50)]
+A_CONT = [(0.57, 1.57, 0.73, 1.73)]
+A_ACTIV = [(0.30, 0.40, 1.00, 0.80)]
+X_ACTIV = [(1.20, 0.70, 1.70, 1.23)]
+X_CONT = [(1.37, 0.87, 1.53, 1.03)]
+
+# X reaches the diffusion under INNER through Via1, Metal2 and Via1
+BRIDGE = {lef.VIA1: [(1.36, 2.21, 1.54, 2.39), (0.30, 2.21, 0.48, 2.39)],
+          lef.METAL2: [(0.25, 2.20, 1.58, 2.40)]}
+INNER_ACTIV = [(0.10, 2.80, 0.70, 3.15)]
+INNER_CONT = [(0.22, 2.90, 0.38, 3.06)]
+
+
+def layers(activ=(), poly=(), cont=(), more=None):
+    extra = {template.ACTIV: list(activ), template.GATPOLY: list(poly), template.CONT: list(cont)}
+    for layer, boxes in (more or {}).items():
+        extra.setdefault(layer, []).extend(boxes)
+    return {layer: boxes for layer, boxes in extra.items() if boxes}
+
+
+def antenna(block):
+    return {kind: float(value) for kind, value in
+            re.findall(r"ANTENNA(GATE|DIFF)AREA ([\d.]+) LAYER Metal1 ;", block)}
+
+
+def test_area_text_rounds_half_up_to_four_decimals():
+    assert lef._area_um2(1234550) == "1.2346"
+    assert lef._area_um2(1234549) == "1.2345"
+    assert lef._area_um2(52000) == "0.052"
+    assert lef._area_um2(2000000) == "2"
+    assert lef._area_um2(50) == "0.0001"
+    assert lef._area_um2(49) == "0"
+
+
+def test_gate_through_contact_and_poly(tmp_path):
+    text = build(tmp_path, extra=layers(A_ACTIV, A_POLY, A_CONT))
+    a = pin_block(text, "A")
+    assert antenna(a) == {"GATE": 0.052}
+    assert a.index("USE SIGNAL ;") < a.index("ANTENNAMODEL OXIDE1 ;") < a.index("ANTENNAGATEAREA") < a.index("PORT")
+    assert antenna(pin_block(text, "X")) == {}
+
+
+def test_diffusion_only_pin(tmp_path):
+    text = build(tmp_path, extra=layers(X_ACTIV, cont=X_CONT))
+    x = pin_block(text, "X")
+    assert antenna(x) == {"DIFF": 0.265}
+    assert "ANTENNAMODEL" not in x and "ANTENNAGATEAREA" not in x
+    assert antenna(pin_block(text, "A")) == {}
+
+
+def test_gate_and_diffusion_areas_kept_apart(tmp_path):
+    extra = layers(A_ACTIV + X_ACTIV, A_POLY, A_CONT + X_CONT)
+    text = build(tmp_path, extra=extra)
+    assert antenna(pin_block(text, "A")) == {"GATE": 0.052}
+    assert antenna(pin_block(text, "X")) == {"DIFF": 0.265}
+
+
+def test_net_continues_through_via1_and_metal2(tmp_path):
+    extra = layers(X_ACTIV + INNER_ACTIV, cont=X_CONT + INNER_CONT, more=BRIDGE)
+    assert antenna(pin_block(build(tmp_path, extra=extra), "X")) == {"DIFF": 0.475}
+
+
+def test_contact_overlapping_activ_by_one_unit_connects(tmp_path):
+    activ = [(1.20, 0.70, 1.70, 0.871)]
+    text = build(tmp_path, extra=layers(activ, cont=X_CONT))
+    assert antenna(pin_block(text, "X")) == {"DIFF": 0.0855}
+
+
+def test_contact_only_touching_activ_fails(tmp_path):
+    activ = [(1.20, 0.70, 1.70, 0.87)]
+    with pytest.raises(LefError, match=r"Cont near \(1.37, 0.87\) lands on no GatPoly or Activ"):
+        build(tmp_path, extra=layers(activ, cont=X_CONT))
+
+
+def test_supplies_get_no_antenna(tmp_path):
+    rails = [(0, -0.22, WIDTH, 0.22), (0, 3.56, WIDTH, 4.00)]
+    labels = TOY_LABELS + [("VSS", 1.0, 0.0), ("VDD", 1.0, 3.78)]
+    tap = [(0, -0.15, WIDTH, 0.15)]
+    text = build(tmp_path, metal=TOY_METAL + rails, labels=labels,
+                 extra=layers(tap + X_ACTIV, cont=[(0.16, -0.08, 0.32, 0.08)] + X_CONT))
+    assert antenna(pin_block(text, "VSS")) == {} and antenna(pin_block(text, "VDD")) == {}
+    assert "ANTENNAMODEL" not in pin_block(text, "VSS")
+    assert antenna(pin_block(text, "X")) == {"DIFF": 0.265}
+
+
+def test_no_contact_layer_gives_no_statements(tmp_path):
+    bare = build(tmp_path / "bare")
+    text = build(tmp_path / "uncontacted", extra=layers(A_ACTIV + X_ACTIV, A_POLY))
+    assert "ANTENNA" not in text
+    assert text == bare
+
+
+def test_contact_on_nothing_fails(tmp_path):
+    with pytest.raises(LefError, match=r"Cont near \(0.57, 1.57\) lands on no GatPoly or Activ"):
+        build(tmp_path, extra=layers(cont=A_CONT))
+
+
+def test_contact_without_metal_fails(tmp_path):
+    with pytest.raises(LefError, match=r"Cont near \(0.34, 0.5\) is covered by no Metal1"):
+        build(tmp_path, extra=layers(A_ACTIV, cont=[(0.34, 0.50, 0.50, 0.66)]))
+
+
+def test_via1_without_metal2_fails(tmp_path):
+    with pytest.raises(LefError, match=r"Via1 near \(1.36, 2.21\) is covered by no Metal2"):
+        build(tmp_path, extra={lef.VIA1: BRIDGE[lef.VIA1][:1]})
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pins_joined_through_poly_fail(tmp_path, reverse):
+    poly = A_POLY + [(0.80, 1.60, 1.30, 1.70), (1.30, 1.50, 1.60, 1.80)]
+    cont = A_CONT + [(1.37, 1.57, 1.53, 1.73)]
+    with pytest.raises(LefError, match="labels [AX] and [AX] are joined into one net"):
+        build(tmp_path, extra=layers(poly=poly, cont=cont), reverse=reverse)
+
+
+# -- Antenna areas of zc_xnxo2_1 -----------------------------------------------
+
+def cdl_gates(path, pin):
+    """Devices of a CDL subcircuit whose gate is on the given net."""
+    names = set()
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("M") and fields[2] == pin:
+            names.add(fields[0])
+    return names
+
+
+def device_width(name, params):
+    inverter = {"MN0": "wn_inv", "MP0": "wp_inv"}
+    return params[inverter.get(name, "wn" if name.startswith("MN") else "wp")]
+
+
+@pytest.fixture(scope="module")
+def xnxo2_lef(tmp_path_factory):
+    path = gds.build("zc_xnxo2_1", tmp_path_factory.mktemp("xnxo2"))
+    return lef.lef_text(path, "zc_xnxo2_1")
+
+
+@pytest.mark.parametrize("pin, expected", [("A", {"MN1", "MP1", "MN3", "MP3"}),
+                                           ("B", {"MN0", "MP0", "MP2", "MN4"})])
+def test_xnxo2_gate_area_is_sum_of_device_gates(xnxo2_lef, pin, expected):
+    gates = cdl_gates(ROOT / "cells" / "zc_xnxo2_1" / "zc_xnxo2_1.cdl", pin)
+    assert gates == expected
+    _, params = pcells.VARIANTS["zc_xnxo2_1"]
+    hand = sum(device_width(name, params) * devices.GATE_LENGTH for name in gates)
+    assert abs(antenna(pin_block(xnxo2_lef, pin))["GATE"] - hand) < 1e-4
+
+
+def test_xnxo2_statements_by_pin(xnxo2_lef):
+    a = pin_block(xnxo2_lef, "A")
+    assert set(antenna(a)) == {"GATE", "DIFF"}
+    order = ["USE SIGNAL ;", "ANTENNADIFFAREA", "ANTENNAMODEL OXIDE1 ;", "ANTENNAGATEAREA", "PORT"]
+    assert [a.index(word) for word in order] == sorted(a.index(word) for word in order)
+    for name in ("X", "XN"):
+        block = pin_block(xnxo2_lef, name)
+        assert set(antenna(block)) == {"DIFF"}
+        assert "ANTENNAMODEL" not in block
+    for name in ("VDD", "VSS"):
+        assert "ANTENNA" not in pin_block(xnxo2_lef, name)

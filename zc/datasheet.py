@@ -138,6 +138,31 @@ def evaluate(function, scope):
     return bool(eval(expression, {"__builtins__": {}}, {k: bool(v) for k, v in scope.items()}))
 
 
+def pass_inputs(chars):
+    # A pin that an output follows through a pass device hands that output's
+    # load to its own driver, which no Liberty capacitance can say.
+    typ, slow = chars[CORNERS[0]], chars[CORNERS[1]]
+    rows = []
+    for pin in typ["inputs"]:
+        loaded = pin.get("loaded")
+        if loaded is None:
+            raise DatasheetError(f"{pin['name']} has no charge at a stated load")
+        if not loaded["passes"]:
+            continue
+        slow_loaded = next(p for p in slow["inputs"] if p["name"] == pin["name"])["loaded"]
+        rows.append([pin["name"], f"{loaded['load_pf'] * 1e3:.1f}", f"{pin['capacitance_pf'] * 1e3:.2f}",
+                     f"{loaded['capacitance_pf'] * 1e3:.2f}", f"{slow_loaded['capacitance_pf'] * 1e3:.2f}",
+                     loaded["state"]])
+    if not rows:
+        return []
+    load = typ["inputs"][0]["loaded"]["load_pf"] * 1e3
+    return [f"An output follows each input below through a pass device, so the input's driver also "
+            f"charges that output's load. With {load:.1f} fF on every output, the driver carries the "
+            "charge below, given as charge over swing on the worst edge and side state.", "",
+            table(["pin", "output load (fF)", "Liberty C typ (fF)", "driver sees typ (fF)", "driver sees slow (fF)",
+                   "worst state and edge"], rows), ""]
+
+
 def page(cell, chars, levels, cdl):
     typ = chars[CORNERS[0]]
     width = typ["area_um2"] / tp.ROW_HEIGHT
@@ -177,13 +202,15 @@ def page(cell, chars, levels, cdl):
         rows.append([output["name"], "output", "", "",
                      f"{limit * 1e3:.0f}" if limit is not None else ""])
     out += [table(["pin", "direction", "C typ (fF)", "C slow (fF)", "max C (fF)"], rows), ""]
+    out += pass_inputs(chars)
 
     out += ["## 4 Delay and energy", "",
             f"Each arc is quoted at an input transition of {POINT_SLEW_NS} ns and a load of "
-            f"{POINT_LOAD_PF * 1e3:.1f} fF, the slowest side state of Liberty. Energy is the "
-            "internal energy of one output edge, drawn from the supplies less leakage. A pass "
-            "output takes its charge from the input driver, so such an edge can read slightly "
-            "below zero.", ""]
+            f"{POINT_LOAD_PF * 1e3:.1f} fF. Liberty holds the largest delay and, apart from it, the "
+            "largest transition over the side states kept in screening, so the two can come from "
+            "different states. Energy is the internal energy of one output edge, drawn from the "
+            "supplies less leakage, averaged over the kept states. A pass output takes its charge "
+            "from the input driver, so such an edge can read slightly below zero.", ""]
     rows = []
     slow = chars[CORNERS[1]]
     for (name, arc), (_, arc_slow) in zip(arcs_of(typ), arcs_of(slow)):

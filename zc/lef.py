@@ -24,6 +24,10 @@ DIRECTIONS = {**{name: "INPUT" for name in INPUTS}, **{name: "OUTPUT" for name i
 VIA1 = (19, 0)
 METAL2 = (10, 0)
 
+# Cut layers with the conductors below and above them
+CUTS = (("Cont", template.CONT, ("GatPoly", "Activ"), ("Metal1",)),
+        ("Via1", VIA1,          ("Metal1",),          ("Metal2",)))
+
 # Layers written under OBS, in stack order, beside Metal1
 OBSTRUCTION_LAYERS = (("Via1", VIA1), ("Metal2", METAL2))
 
@@ -205,6 +209,86 @@ def _order(name, directions):
     return (0 if directions[name] == "INPUT" else 1, names.index(name), name)
 
 
+# -- Antenna areas -------------------------------------------------------------
+
+def _area_um2(area_nm2):
+    """Area in nm2 as um2 text, rounded half up to 4 decimals, without trailing zeros."""
+    steps = (area_nm2 + 50) // 100
+    whole, part = divmod(steps, 10000)
+    if part == 0:
+        return f"{whole}"
+    return f"{whole}.{part:04d}".rstrip("0")
+
+
+def _conductors(layout, top, metal1):
+    activ = _region(layout, top, template.ACTIV).merged()
+    poly = _region(layout, top, template.GATPOLY).merged()
+    layers = {
+        "Metal1":  metal1,
+        "GatPoly": poly,
+        "Activ":   activ - poly,
+        "Metal2":  _region(layout, top, METAL2).merged(),
+    }
+    return activ, {name: [db.Region(p) for p in region.each()] for name, region in layers.items()}
+
+
+def _antenna(layout, top, metal1, labels, where):
+    """Gate and diffusion area in nm2 on the net of every label name.
+
+    A net runs over Metal1, GatPoly, source and drain Activ (Activ not under
+    GatPoly) and Metal2, joined where a Cont or Via1 overlaps two of them.
+    """
+    activ, conductors = _conductors(layout, top, metal1)
+
+    # union-find over (layer, polygon index)
+    parent = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    # cuts
+    for cut_name, cut_layer, below, above in CUTS:
+        for polygon in _region(layout, top, cut_layer).merged().each():
+            cut = db.Region(polygon)
+            box = polygon.bbox()
+            near = f"{where}: {cut_name} near ({_um(box.left)}, {_um(box.bottom)})"
+            ends = []
+            for names, missing in ((below, "lands on no"), (above, "is covered by no")):
+                found = [(name, i) for name in names for i, region in enumerate(conductors[name])
+                         if region.bbox().overlaps(box) and not (region & cut).is_empty()]
+                if not found:
+                    raise LefError(f"{near} {missing} {' or '.join(names)}")
+                ends += found
+            for node in ends[1:]:
+                parent[root(node)] = root(ends[0])
+
+    # one name on a net
+    owners = {}
+    for name, point in labels:
+        for i, region in enumerate(conductors["Metal1"]):
+            if next(region.each()).inside(point):
+                other = owners.setdefault(root(("Metal1", i)), name)
+                if other != name:
+                    raise LefError(f"{where}: labels {other} and {name} are joined into one net "
+                                   "through Cont or Via1")
+
+    # areas
+    areas = {name: [0, 0] for name in owners.values()}
+    for i, region in enumerate(conductors["GatPoly"]):
+        name = owners.get(root(("GatPoly", i)))
+        if name is not None:
+            areas[name][0] += (region & activ).area()
+    for i, region in enumerate(conductors["Activ"]):
+        name = owners.get(root(("Activ", i)))
+        if name is not None:
+            areas[name][1] += region.area()
+    return {name: tuple(pair) for name, pair in areas.items()}
+
+
 # -- Writing -------------------------------------------------------------------
 
 def _site_for(height_nm, where):
@@ -243,6 +327,7 @@ def lef_text(gds_path, cell, site=None, directions=None):
             raise LefError(f"{where}: label {name} names no known port direction")
     nets, rest = _ports(metal1, labels, where)
     _check_pin_shapes(_region(layout, top, template.METAL1_PIN), nets, where)
+    antenna = _antenna(layout, top, metal1, labels, where)
 
     lines = [
         "# " + "=" * 77,
@@ -271,6 +356,12 @@ def lef_text(gds_path, cell, site=None, directions=None):
             lines += ["    DIRECTION INOUT ;", f"    USE {SUPPLIES[name]} ;", "    SHAPE ABUTMENT ;"]
         else:
             lines += [f"    DIRECTION {directions[name]} ;", "    USE SIGNAL ;"]
+            gate_area, diffusion_area = antenna[name]
+            if diffusion_area > 0:
+                lines.append(f"    ANTENNADIFFAREA {_area_um2(diffusion_area)} LAYER Metal1 ;")
+            if gate_area > 0:
+                lines += ["    ANTENNAMODEL OXIDE1 ;",
+                          f"      ANTENNAGATEAREA {_area_um2(gate_area)} LAYER Metal1 ;"]
         for region in nets[name]:
             lines += ["    PORT", "      LAYER Metal1 ;"]
             for rect in _rectangles(region, f"{where} pin {name}"):

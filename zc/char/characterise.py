@@ -10,7 +10,7 @@ from pathlib import Path
 from . import decks, grid
 from .cells import SideState, arcs, check_ports, read_subckt, stimuli, timing_sense, vectors
 from .corners import SLOW
-from .states import keep_side_states
+from .states import keep_apart
 from .tables import (Catalogue, TableError, arc_table, as_rows, check_positive, input_edge, internal_energy,
                      load_limit, merge_states, next_load, output_rises, supply_charges)
 
@@ -20,6 +20,7 @@ LIMIT_ROUNDS = 8
 LOAD_RESOLUTION_PF = 0.001
 REST_TOLERANCE = 0.01
 CAPACITANCE_FACTOR = 1.35
+PASS_SHARE = 0.5
 NETLIST = "build/extracted/{cell}.spice"
 LEF = "build/lef/{cell}.lef"
 
@@ -58,6 +59,7 @@ class CornerResult:
     energy_points: dict = field(default_factory=dict)
     simulated: set = field(default_factory=set)
     pin_charges: dict = field(default_factory=dict)
+    pass_charges: dict = field(default_factory=dict)
     leakage: dict = field(default_factory=dict)
     runs: int = 0
 
@@ -153,6 +155,11 @@ class Characteriser:
             elif kind == "pin_rest":
                 result.pin_charges.setdefault(meaning[1:4], {})["rest"] = value
                 result.pin_charges[meaning[1:4]]["window"] = meaning[4] * 1e-9
+            elif kind == "pass_charge":
+                result.pass_charges.setdefault(meaning[1:], {})["charge"] = value
+            elif kind == "pass_rest":
+                result.pass_charges.setdefault(meaning[1:4], {})["rest"] = value
+                result.pass_charges[meaning[1:4]]["window"] = meaning[4] * 1e-9
             elif kind == "leakage":
                 vector, source, level = meaning[1:]
                 currents = result.leakage.setdefault(vector, {})
@@ -193,32 +200,35 @@ class Characteriser:
                     state = SideState(tuple(values.items()))
                     follower = next((stimulus for stimulus in self.stimuli
                                      if stimulus.input == pin and stimulus.state == state), None)
-                    name = self.deck_name(corner, "charge", f"{pin.lower()}_{state.label}")
-                    deck = decks.charge_deck(name, self.cell, self.ports, self.internal, corner, self.include,
-                                             pin, state, follower)
-                    jobs.append((result, deck, self.pool.submit(deck)))
+                    for load in (decks.CHARGE_LOAD_PF, decks.PASS_LOAD_PF):
+                        name = self.deck_name(corner, "charge", f"{pin.lower()}_{state.label}",
+                                              f"l{self.loads.key(load)}")
+                        deck = decks.charge_deck(name, self.cell, self.ports, self.internal, corner, self.include,
+                                                 pin, state, follower, load)
+                        jobs.append((result, deck, self.pool.submit(deck)))
         return jobs
 
     def choose_states(self):
         screen = grid.screen_points(grid.SLEWS_NS, grid.LOADS_PF)
         for result in self.results.values():
             for arc in result.arcs:
-                figures = {}
+                figures = {"delay": {}, "transition": {}}
                 for state, sense in arc.states:
-                    values = {}
-                    for rising in (True, False):
-                        mark = input_edge(sense, rising)
-                        for slew, load in screen:
-                            matches = [value for (pin, st, out, edge, s, l, kind), value in result.points
-                                       if (pin, st, out, edge, s, l, kind) ==
-                                       (arc.input, state.label, arc.output, mark, slew, load, "delay")]
-                            if len(matches) != 1:
-                                raise CharError(f"{self.where(result)}: screen point {arc.name} {state.label} "
-                                                f"{mark} at {slew} ns, {load} pF appears {len(matches)} times")
-                            values[(rising, slew, load)] = matches[0]
-                    figures[state.label] = values
+                    for quantity, by_state in figures.items():
+                        values = {}
+                        for rising in (True, False):
+                            mark = input_edge(sense, rising)
+                            for slew, load in screen:
+                                wanted = (arc.input, state.label, arc.output, mark, slew, load, quantity)
+                                matches = [value for key, value in result.points if key == wanted]
+                                if len(matches) != 1:
+                                    raise CharError(f"{self.where(result)}: screen point {arc.name} {state.label} "
+                                                    f"{mark} {quantity} at {slew} ns, {load} pF appears "
+                                                    f"{len(matches)} times")
+                                values[(rising, slew, load)] = matches[0]
+                        by_state[state.label] = values
                 arc.screen = figures
-                kept = keep_side_states(figures)
+                kept = keep_apart(figures["delay"], figures["transition"])
                 arc.kept = [state for state, _ in arc.states if state.label in kept]
                 arc.kept.sort(key=lambda state: kept.index(state.label))
 
@@ -354,10 +364,11 @@ class Characteriser:
 
     # -- Pins and leakage ------------------------------------------------------
 
-    def pin_capacitances(self, result):
+    def pin_capacitances(self, result, charges=None):
         vdd = result.corner.vdd
+        charges = result.pin_charges if charges is None else charges
         found = {}
-        for (pin, state, mark), point in sorted(result.pin_charges.items()):
+        for (pin, state, mark), point in sorted(charges.items()):
             if set(point) != {"charge", "rest", "window"}:
                 raise CharError(f"{self.where(result)}: charge of {pin} under {state} {mark} is incomplete")
             charge = point["charge"] - point["rest"] * point["window"]
@@ -477,6 +488,7 @@ class Characteriser:
     def record(self, result, area):
         corner = result.corner
         capacitances = self.pin_capacitances(result)
+        loaded = self.pin_capacitances(result, result.pass_charges)
         leakage = self.leakages(result)
         inputs = []
         for pin in self.cell.inputs:
@@ -492,6 +504,7 @@ class Characteriser:
                 "spread": max(every) / min(every),
                 "one_value_fits": fits_every_state(every),
                 "states": {f"{state} {mark}": value for (state, mark), value in sorted(values.items())},
+                "loaded": pass_load(values, loaded[pin], decks.CHARGE_LOAD_PF, decks.PASS_LOAD_PF),
             })
 
         outputs = []
@@ -506,9 +519,10 @@ class Characteriser:
                     "side_states": [{"state": state.label, "sense": sense, "verilog": state.verilog()}
                                     for state, sense in arc.states],
                     "kept": [state.label for state in arc.kept],
-                    "screen_ns": {state: {f"{'rise' if rising else 'fall'} {slew} {load}": value * 1e9
-                                          for (rising, slew, load), value in sorted(figures.items())}
-                                  for state, figures in arc.screen.items()},
+                    "screen_ns": {quantity: {state: {f"{'rise' if rising else 'fall'} {slew} {load}": value * 1e9
+                                                     for (rising, slew, load), value in sorted(figures.items())}
+                                             for state, figures in by_state.items()}
+                                  for quantity, by_state in arc.screen.items()},
                     "slews_ns": list(arc.slews),
                     "loads_pf": list(arc.loads),
                     "tables": {kind: [[value * 1e9 for value in row] for row in as_rows(table, arc.slews, arc.loads)]
@@ -545,6 +559,19 @@ class Characteriser:
                                 "excluded_input_transitions_ns": self.excluded},
             "runs": result.runs,
         }
+
+
+def pass_load(light, heavy, light_load, heavy_load, share=PASS_SHARE):
+    # light and heavy: {(state, mark): charge over swing, pF} at two output
+    # loads. The pin passes to an output when, on some edge, its driver
+    # carries at least the share of the added load.
+    if set(light) != set(heavy):
+        raise CharError(f"charges at {light_load} and {heavy_load} pF cover other states")
+    growth = {key: heavy[key] - light[key] for key in light}
+    worst = max(heavy, key=lambda key: (heavy[key], key))
+    state, mark = worst
+    return {"load_pf": heavy_load, "capacitance_pf": heavy[worst], "state": f"{state} {mark}",
+            "growth_pf": max(growth.values()), "passes": max(growth.values()) >= share * (heavy_load - light_load)}
 
 
 def middle(values):

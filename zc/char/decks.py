@@ -23,6 +23,7 @@ MARK_RATIO = 1.05
 MARK_SHARE_OF_RAMP = 0.02
 CHARGE_SLEW_NS = SLEWS_NS[0]
 CHARGE_LOAD_PF = LOADS_PF[0]
+PASS_LOAD_PF = LOADS_PF[1]
 TAIL_NS = 0.1
 SEED = 1
 
@@ -209,11 +210,17 @@ def walk_deck(name, cell, ports, internal, corner, netlist, stimulus, load, slew
 
 # -- Pin charge ----------------------------------------------------------------
 
-def charge_deck(name, cell, ports, internal, corner, netlist, pin, state, stimulus):
-    # Every output carries the index's smallest load, and a pass output that
-    # follows the pin adds that load to the pin's charge.
-    edges = walk_edges((CHARGE_SLEW_NS,), CHARGE_LOAD_PF)
-    deck = Deck(name, f"{cell.name} charge of {pin} under {state.label} at {corner.name}")
+def charge_deck(name, cell, ports, internal, corner, netlist, pin, state, stimulus, load=CHARGE_LOAD_PF):
+    # Every output carries the same load, and a pass output that follows the
+    # pin adds that load to the pin's charge. Liberty's capacitance is taken
+    # at the index's smallest load, and the charge at a larger one shows what
+    # a pass input's driver carries.
+    loaded = load != CHARGE_LOAD_PF
+    charge_kind, rest_kind = ("pass_charge", "pass_rest") if loaded else ("pin_charge", "pin_rest")
+    charge_label, rest_label, tag = ("zcu", "zcw", f"u_{pin}_{state.label}") if loaded else \
+        ("zcp", "zcr", f"{pin}_{state.label}")
+    edges = walk_edges((CHARGE_SLEW_NS,), load)
+    deck = Deck(name, f"{cell.name} charge of {pin} under {state.label} at {number(load)} pF, {corner.name}")
     header(deck, corner, netlist)
     supply(deck, cell)
     deck.lines.append(ramp_source(pin, edges))
@@ -221,22 +228,23 @@ def charge_deck(name, cell, ports, internal, corner, netlist, pin, state, stimul
     for other, value in state.values:
         deck.lines.append(f"v{other.lower()} {other.lower()} 0 {level(value)}")
     for output in cell.outputs:
-        deck.lines.append(f"cload_{output.lower()} {output.lower()} 0 {number(CHARGE_LOAD_PF)}p")
+        deck.lines.append(f"cload_{output.lower()} {output.lower()} 0 {number(load)}p")
     deck.lines.append(instance(cell, ports))
-    deck.lines.append(f".tran {STEP_NS}n {number(edges[-1].end + TAIL_NS)}n 0 {number(max_step(CHARGE_LOAD_PF))}n")
+    deck.lines.append(f".tran {STEP_NS}n {number(edges[-1].end + TAIL_NS)}n 0 {number(max_step(load))}n")
     deck.lines.append("")
 
     for edge in edges:
         window = f"from={number(edge.start)}n to={number(edge.end)}n"
-        deck.measure("tran", f"zcp_{pin}_{state.label}_{edge.mark}", f"integ i(v{pin.lower()}) {window}",
-                     ("pin_charge", pin, state.label, edge.mark))
-        deck.measure("tran", f"zcr_{pin}_{state.label}_{edge.mark}", f"find i(v{pin.lower()}) at={number(edge.end)}n",
-                     ("pin_rest", pin, state.label, edge.mark, edge.end - edge.start))
+        deck.measure("tran", f"{charge_label}_{pin}_{state.label}_{edge.mark}", f"integ i(v{pin.lower()}) {window}",
+                     (charge_kind, pin, state.label, edge.mark))
+        deck.measure("tran", f"{rest_label}_{pin}_{state.label}_{edge.mark}",
+                     f"find i(v{pin.lower()}) at={number(edge.end)}n",
+                     (rest_kind, pin, state.label, edge.mark, edge.end - edge.start))
 
     if stimulus is not None:
         nodes = [(output, output.lower(), "output") for output in stimulus.outputs]
         nodes += [(node, f"xcell.{node.lower()}", "internal") for node in internal]
-        rest_measures(deck, nodes, edges, stimulus, f"{pin}_{state.label}".lower())
+        rest_measures(deck, nodes, edges, stimulus, tag.lower())
     controls(deck)
     return deck
 

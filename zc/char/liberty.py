@@ -38,20 +38,46 @@ def table_group(kind, template, slews, loads, rows):
     ])
 
 
-def template_groups():
-    timing = Group("lu_table_template", [grid.TEMPLATE], attributes=[
-        Attribute("variable_1", "input_net_transition"),
-        Attribute("variable_2", "total_output_net_capacitance"),
-        Attribute("index_1", [index_text(grid.SLEWS_NS)]),
-        Attribute("index_2", [index_text(grid.LOADS_PF)]),
-    ])
-    power = Group("power_lut_template", [grid.POWER_TEMPLATE], attributes=[
-        Attribute("variable_1", "input_transition_time"),
-        Attribute("variable_2", "total_output_net_capacitance"),
-        Attribute("index_1", [index_text(grid.SLEWS_NS)]),
-        Attribute("index_2", [index_text(grid.LOADS_PF)]),
-    ])
-    return [timing, power]
+# -- Templates -----------------------------------------------------------------
+# Every distinct pair of indices gets its own template, named by its sizes,
+# because ABC's reader asserts when a table's index length differs from the
+# template that it names.
+
+def index_pairs(cells):
+    pairs = set()
+    for record in cells:
+        for output in record["outputs"]:
+            for arc in output["arcs"]:
+                pairs.add((tuple(arc["slews_ns"]), tuple(arc["loads_pf"])))
+    return sorted(pairs, key=lambda pair: (len(pair[0]), len(pair[1]), pair))
+
+
+def template_names(cells, prefix):
+    names, taken = {}, {}
+    for slews, loads in index_pairs(cells):
+        size = f"{len(slews)}x{len(loads)}"
+        taken[size] = taken.get(size, 0) + 1
+        suffix = "" if taken[size] == 1 else f"_{taken[size]}"
+        names[(slews, loads)] = f"{prefix}_{size}{suffix}"
+    return names
+
+
+def template_groups(cells):
+    groups = []
+    for kind, prefix, first in (("lu_table_template", grid.TEMPLATE, "input_net_transition"),
+                                ("power_lut_template", grid.POWER_TEMPLATE, "input_transition_time")):
+        for (slews, loads), name in template_names(cells, prefix).items():
+            groups.append(Group(kind, [name], attributes=[
+                Attribute("variable_1", first),
+                Attribute("variable_2", "total_output_net_capacitance"),
+                Attribute("index_1", [index_text(slews)]),
+                Attribute("index_2", [index_text(loads)]),
+            ]))
+    return groups
+
+
+def template_of(arc, names):
+    return names[(tuple(arc["slews_ns"]), tuple(arc["loads_pf"]))]
 
 
 def library_group(corner, cells):
@@ -89,13 +115,14 @@ def library_group(corner, cells):
         Attribute("temperature", number(corner.temp)),
         Attribute("voltage", number(corner.vdd)),
     ])
-    groups = [conditions, *template_groups(), *(cell_group(cell) for cell in cells)]
+    names = {prefix: template_names(cells, prefix) for prefix in (grid.TEMPLATE, grid.POWER_TEMPLATE)}
+    groups = [conditions, *template_groups(cells), *(cell_group(cell, names) for cell in cells)]
     return Group("library", [corner.library], attributes=attributes, groups=groups)
 
 
 # -- Cells ---------------------------------------------------------------------
 
-def cell_group(record):
+def cell_group(record, names):
     attributes = [
         Attribute("area", number(record["area_um2"])),
         Attribute("cell_leakage_power", number(record["cell_leakage_pw"])),
@@ -121,15 +148,16 @@ def cell_group(record):
         ]
         if output.get("max_capacitance_pf") is not None:
             attributes_out.append(Attribute("max_capacitance", number(output["max_capacitance_pf"])))
-        subgroups = [timing_group(arc) for arc in output["arcs"]]
-        subgroups += [power_group(arc) for arc in output["arcs"]]
+        subgroups = [timing_group(arc, names[grid.TEMPLATE]) for arc in output["arcs"]]
+        subgroups += [power_group(arc, names[grid.POWER_TEMPLATE]) for arc in output["arcs"]]
         groups.append(Group("pin", [output["name"]], attributes=attributes_out, groups=subgroups))
     return Group("cell", [record["name"]], attributes=attributes, groups=groups)
 
 
-def timing_group(arc):
+def timing_group(arc, names):
     slews, loads = arc["slews_ns"], arc["loads_pf"]
-    groups = [table_group(kind, grid.TEMPLATE, slews, loads, arc["tables"][kind])
+    template = template_of(arc, names)
+    groups = [table_group(kind, template, slews, loads, arc["tables"][kind])
               for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
     return Group("timing", [], attributes=[
         Attribute("related_pin", EscapedString(arc["input"])),
@@ -138,9 +166,10 @@ def timing_group(arc):
     ], groups=groups)
 
 
-def power_group(arc):
+def power_group(arc, names):
     slews, loads = arc["slews_ns"], arc["loads_pf"]
-    groups = [table_group(kind, grid.POWER_TEMPLATE, slews, loads, arc["energy_pj"][kind])
+    template = template_of(arc, names)
+    groups = [table_group(kind, template, slews, loads, arc["energy_pj"][kind])
               for kind in ("rise_power", "fall_power")]
     return Group("internal_power", [], attributes=[
         Attribute("related_pin", EscapedString(arc["input"])),

@@ -36,6 +36,18 @@ def keep_side_states(screens, within=KEEP_WITHIN):
     return sorted(kept, key=lambda state: -total[state])
 
 
+def keep_apart(delays, transitions, within=KEEP_WITHIN):
+    # A state is kept for its delay or for its transition, judged apart,
+    # because the state of the slowest delay can have the faster edge (a
+    # transmission gate that follows its input carries the input's slope).
+    # The delay's choice comes first, so the slowest delay leads.
+    if set(delays) != set(transitions):
+        raise StateError(f"states screened on delay {sorted(delays)} and on transition {sorted(transitions)} differ")
+    on_delay = keep_side_states(delays, within)
+    on_transition = keep_side_states(transitions, within)
+    return on_delay + [state for state in on_transition if state not in on_delay]
+
+
 def slowest_table(tables):
     # tables: {state: {point: value}}; every point takes its largest value
     if not tables:

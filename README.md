@@ -50,8 +50,9 @@ the pending list and the limits with their locked copies.
 
 The flow uses the tools of the machine: KLayout (klayout.db 0.30.12 from PyPI), ngspice with the
 kit's OSDI models, Magic, Netgen, Icarus Verilog, Yosys and OpenSTA. Liberty is written through the
-PyPI package liberty-parser. Python packages are pinned in pyproject.toml and installed by
-`make setup`.
+PyPI package liberty-parser, and every Liberty file is also read by yosys-abc beside the kit's file
+of the same corner, as ORFS synthesis reads it (zc/abc_read.py, run by the tests). Python packages
+are pinned in pyproject.toml and installed by `make setup`.
 
 ## 5 Documents
 

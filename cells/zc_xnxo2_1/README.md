@@ -36,18 +36,25 @@ Input capacitance is charge over swing, and an output driven only through pass d
 | X | output |  |  | 177 |
 | XN | output |  |  | 143 |
 
+An output follows each input below through a pass device, so the input's driver also charges that output's load. With 23.4 fF on every output, the driver carries the charge below, given as charge over swing on the worst edge and side state.
+
+| pin | output load (fF) | Liberty C typ (fF) | driver sees typ (fF) | driver sees slow (fF) | worst state and edge |
+|---|---|---|---|---|---|
+| A | 23.4 | 7.29 | 28.13 | 28.09 | b1 f |
+| B | 23.4 | 9.21 | 32.83 | 32.71 | a0 r |
+
 ## 4 Delay and energy
 
-Each arc is quoted at an input transition of 0.0966 ns and a load of 23.4 fF, the slowest side state of Liberty. Energy is the internal energy of one output edge, drawn from the supplies less leakage. A pass output takes its charge from the input driver, so such an edge can read slightly below zero.
+Each arc is quoted at an input transition of 0.0966 ns and a load of 23.4 fF. Liberty holds the largest delay and, apart from it, the largest transition over the side states kept in screening, so the two can come from different states. Energy is the internal energy of one output edge, drawn from the supplies less leakage, averaged over the kept states. A pass output takes its charge from the input driver, so such an edge can read slightly below zero.
 
 | arc | output | delay typ (ps) | delay slow (ps) | transition typ (ps) | transition slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to X | rise | 172.4 | 248.8 | 178.4 | 276.9 | 0.60 | 0.53 |
-| A to X | fall | 198.4 | 307.6 | 202.4 | 338.8 | -0.60 | -0.53 |
+| A to X | rise | 172.4 | 248.8 | 190.0 | 276.9 | -0.27 | -0.10 |
+| A to X | fall | 198.4 | 307.6 | 202.4 | 338.8 | 1.28 | 1.04 |
 | B to X | rise | 177.1 | 250.8 | 178.4 | 277.0 | 3.04 | 2.32 |
 | B to X | fall | 214.4 | 335.8 | 206.0 | 338.8 | 2.58 | 2.11 |
-| A to XN | rise | 247.1 | 369.7 | 281.9 | 438.4 | 3.16 | 2.61 |
-| A to XN | fall | 155.4 | 234.2 | 144.1 | 242.7 | -1.14 | -0.74 |
+| A to XN | rise | 247.1 | 369.7 | 281.9 | 438.4 | 1.28 | 1.04 |
+| A to XN | fall | 155.4 | 234.2 | 153.1 | 242.7 | -0.27 | -0.10 |
 | B to XN | rise | 271.9 | 410.0 | 281.8 | 438.3 | 2.58 | 2.11 |
 | B to XN | fall | 158.2 | 233.5 | 144.3 | 243.0 | 3.04 | 2.32 |
 
