@@ -5,12 +5,26 @@
 import pytest
 
 from zc.char.cells import (NEGATIVE, NON_UNATE, POSITIVE, CellError, SideState, cell_from_entry, check_ports,
-                           evaluate, find_cell, load_cells, read_subckt, side_states, stimuli, timing_sense)
+                           evaluate, find_cell, load_cells, path_groups, read_subckt, side_states, stimuli,
+                           timing_sense)
 
 ADDER = {
     "inputs": ["A", "B", "CIN_N"],
     "outputs": {"S": "!(A^B^CIN_N)", "COUT_N": "!((A&B)|(CIN_N'&(A^B)))"},
     "pass_outputs": ["S", "COUT_N"],
+    "nodes": {"X": "(A^B)", "XN": "!(A^B)"},
+    "load_top_pf": 0.01,
+    "pass_load_pf": 0.005,
+    "max_capacitance_pf": {"S": 0.008},
+    "power": "VDD",
+    "ground": "VSS",
+}
+SLICE = {
+    "inputs": ["A0", "B0", "A1", "B1", "CIN_N"],
+    "outputs": {"S0": "!(A0^B0^CIN_N)", "S1": "(A1^B1)"},
+    "pass_outputs": ["S0"],
+    "load_top_pf": 0.01,
+    "pass_load_pf": 0.005,
     "power": "VDD",
     "ground": "VSS",
 }
@@ -57,10 +71,33 @@ def test_adder_stimuli_group_outputs_by_state():
 
 def test_inverter_is_negative_unate():
     cell = cell_from_entry("inv", {"inputs": ["A"], "outputs": {"Y": "!A"}, "pass_outputs": [],
-                                   "power": "VDD", "ground": "VSS"})
+                                   "load_top_pf": 0.1, "pass_load_pf": 0.01, "power": "VDD", "ground": "VSS"})
     states = side_states(cell, "A", "Y")
     assert states == [(SideState(()), NEGATIVE)]
     assert states[0][0].verilog() == ""
+
+
+def test_stated_limits_and_nodes_are_read():
+    cell = cell_from_entry("adder", ADDER)
+    assert cell.stated_limit("S") == 0.008 and cell.stated_limit("COUT_N") is None
+    assert cell.node_function("X") == "(A^B)"
+
+
+# -- Groups outside an arc's path ----------------------------------------------
+
+def test_states_outside_the_path_form_one_group():
+    cell = cell_from_entry("slice", SLICE)
+    groups = path_groups(cell, "A0", "S0", side_states(cell, "A0", "S0"))
+    assert len(groups) == 4
+    assert all(len(group) == 4 for group in groups)
+    for group in groups:
+        assert len({(state.assignment()["B0"], state.assignment()["CIN_N"]) for state, _ in group}) == 1
+
+
+def test_states_inside_the_path_stay_apart():
+    cell = cell_from_entry("adder", ADDER)
+    groups = path_groups(cell, "A", "S", side_states(cell, "A", "S"))
+    assert [len(group) for group in groups] == [1, 1, 1, 1]
 
 
 def test_verilog_condition():
@@ -75,6 +112,12 @@ def test_verilog_condition():
     ({"inputs": ["A", "A"]}, "twice"),
     ({"colour": "red"}, "unknown"),
     ({"outputs": {"S": "A^^"}}, "cannot parse"),
+    ({"nodes": {"X": "A^Q"}}, "reads"),
+    ({"nodes": {"S": "A"}}, "twice"),
+    ({"load_top_pf": 0}, "positive"),
+    ({"pass_load_pf": "5f"}, "positive"),
+    ({"max_capacitance_pf": {"Z": 0.005}}, "not an output"),
+    ({"max_capacitance_pf": {"S": 0.011}}, "beyond"),
 ])
 def test_faulty_description_fails(change, message):
     with pytest.raises(CellError, match=message):

@@ -106,13 +106,15 @@ def liberty_entry(pin, related, group, kind, slew, load):
 def test_a_to_x_rise_delay(tmp_path):
     # X rises when A rises under B = 0 and when A falls under B = 1; the
     # table holds the slower of the two.
-    slew, load = 0.0966e-9, 23.4e-15
+    slews, loads, values = liberty_table("X", "A", "timing", "cell_rise")
+    load = min(loads, key=lambda value: abs(value - 0.0234))
+    slew = 0.0966e-9
     delays = []
     for b, a_before, a_edge in ((0, 0, "rise"), (VDD, VDD, "fall")):
-        text = deck("A to X rise delay", [f"va a 0 {ramp(a_before, slew)}", f"vb b 0 {b}"], load,
+        text = deck("A to X rise delay", [f"va a 0 {ramp(a_before, slew)}", f"vb b 0 {b}"], load * 1e-12,
                     [f".meas tran tpd trig v(a) val=0.6 {a_edge}=1 targ v(x) val=0.6 rise=1"])
         delays.append(simulate(tmp_path, f"delay_b{int(b > 0)}", text)["tpd"])
-    table = liberty_entry("X", "A", "timing", "cell_rise", 0.0966, 0.0234)
+    table = values[slews.index(0.0966)][loads.index(load)]
     assert delays[0] != pytest.approx(delays[1], rel=0.2)
     assert table == pytest.approx(max(delays) * 1e9, rel=AGREE)
 

@@ -5,7 +5,8 @@
 import pytest
 
 from zc.char.cells import NEGATIVE, POSITIVE
-from zc.char.characterise import middle, rest_faults
+from zc.char.characterise import (WINDOW_FLOOR_NS, WINDOW_MARGIN, CharError, fit_window, load_index, middle,
+                                   rest_faults)
 from zc.char.tables import (Catalogue, input_edge, internal_energy, load_limit, next_load, output_rises,
                             round_down, supply_charges)
 
@@ -51,24 +52,71 @@ def test_pin_value_lies_within_the_same_factor_of_every_state():
 
 
 # -- Settling ------------------------------------------------------------------
+# Every output and listed node must end its window within 2% of the rail its
+# function gives.
 
-def rests(output_value, internal_values):
-    readings = [("a_b0", 1, "X", 1, "output", output_value)]
-    readings += [("a_b0", window, "bn", 0, "internal", value) for window, value in enumerate(internal_values)]
-    return readings
+def rests(output_value, node_value):
+    return [("a_b0", 1, "X", 1, output_value), ("a_b0", 1, "BN", 0, node_value)]
 
 
 def test_settled_nodes_pass():
-    assert rest_faults(rests(1.2 * 0.991, [1.200, 1.195]), 1.2) == []
+    assert rest_faults(rests(1.2 * 0.981, 1.2 * 0.019), 1.2) == []
 
 
 def test_output_just_short_of_its_rail_fails():
-    assert rest_faults(rests(1.2 * 0.989, [1.2, 1.2]), 1.2)
+    faults = rest_faults(rests(1.2 * 0.979, 0.0), 1.2)
+    assert len(faults) == 1 and "X" in faults[0]
 
 
-def test_internal_node_off_its_level_fails():
-    faults = rest_faults(rests(1.2, [1.200, 1.200 - 0.0121]), 1.2)
-    assert faults and "bn" in faults[0]
+def test_node_just_off_its_rail_fails():
+    faults = rest_faults(rests(1.2, 1.2 * 0.021), 1.2)
+    assert len(faults) == 1 and "BN" in faults[0]
+
+
+def test_node_at_the_other_rail_fails():
+    assert rest_faults(rests(0.0, 0.0), 1.2)
+
+
+# -- Window --------------------------------------------------------------------
+
+def test_window_covers_every_settle_with_the_margin():
+    settles = [(0.001, 0.10), (0.001, 0.12), (0.05, 1.0), (0.2, 3.0)]
+    window = fit_window(settles)
+    for load, value in settles:
+        assert window.settle(load) >= WINDOW_MARGIN * value - 1e-9
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_takes_the_larger_settle_at_one_load_in_either_order(order):
+    window = fit_window([(0.001, 0.3), (0.001, 0.2)][::order] + [(0.2, 2.0)])
+    assert window.base_ns == pytest.approx(WINDOW_MARGIN * 0.3)
+
+
+def test_window_never_falls_below_its_floor():
+    assert fit_window([(0.001, 0.01), (0.2, 0.02)]).base_ns == WINDOW_FLOOR_NS
+
+
+def test_window_without_settles_fails():
+    with pytest.raises(CharError, match="no settle"):
+        fit_window([])
+
+
+def test_window_from_a_garbled_settle_fails():
+    with pytest.raises(CharError, match="finite"):
+        fit_window([(0.001, float("nan"))])
+
+
+# -- Load index ----------------------------------------------------------------
+
+def test_load_index_runs_from_one_femtofarad_to_its_top():
+    index = load_index(0.2)
+    assert index[0] == 0.001 and index[-1] == 0.2 and len(index) == 7
+    assert list(index) == sorted(index)
+
+
+def test_load_index_below_its_first_point_fails():
+    with pytest.raises(CharError):
+        load_index(0.0009)
 
 
 # -- Load limit ----------------------------------------------------------------

@@ -45,6 +45,7 @@ def record():
         "corner": {"name": CORNER.name},
         "netlist": "build/extracted/zc_xnxo2_1.spice",
         "area_um2": 19.9584,
+        "loads_pf": list(grid.LOADS_PF),
         "cell_leakage_pw": 74.2,
         "leakage": [{"when": "!A&!B", "power_pw": 116.8}, {"when": "A&B", "power_pw": 54.3}],
         "inputs": [{"name": pin, "capacitance_pf": 0.007, "rise_capacitance_pf": 0.0071,
@@ -85,8 +86,9 @@ def test_library_text_is_repeatable_and_has_no_date_or_path():
 
 def test_specify_paths_take_the_stated_index():
     text = with_specify(MODEL.read_text(), record())
-    assert "if (B == 1'b0) (A => X) = (0.2100, 0.3100);" in text
-    assert "if (A == 1'b1) (B => XN) = (0.8100, 0.9100);" in text
+    # the second input transition and the middle of the load index, 0.0648 pF
+    assert "if (B == 1'b0) (A => X) = (0.2300, 0.3300);" in text
+    assert "if (A == 1'b1) (B => XN) = (0.8300, 0.9300);" in text
     assert text.count("specify") == 2
     assert text.index("endspecify") < text.index("endmodule")
 
@@ -98,8 +100,15 @@ def test_specify_block_is_replaced_not_added():
 
 def test_specify_without_the_index_point_fails():
     broken = record()
-    broken["outputs"][0]["arcs"][0]["loads_pf"] = [0.001, 0.039, 0.0648, 0.108, 0.18, 0.3, 0.5]
+    broken["outputs"][0]["arcs"][0]["loads_pf"] = [0.001, 0.0234, 0.039, 0.108, 0.18, 0.3, 0.5]
     with pytest.raises(SpecifyError, match="no point"):
+        with_specify(MODEL.read_text(), broken)
+
+
+def test_record_without_a_load_index_fails():
+    broken = record()
+    del broken["loads_pf"]
+    with pytest.raises(SpecifyError, match="load index"):
         with_specify(MODEL.read_text(), broken)
 
 

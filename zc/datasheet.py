@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 from zc import template as tp
+from zc.char.specify import SpecifyError, point_of
 
 # -- Where figures come from ---------------------------------------------------
 
@@ -18,10 +19,6 @@ CHAR_DIR = Path("build/char")
 LEVELS_CSV = Path("build/levels/values.csv")
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 LEVEL_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
-
-# Timing and energy are quoted at one point of the tables.
-POINT_SLEW_NS = 0.0966
-POINT_LOAD_PF = 0.0234
 
 TITLES = {
     "zc_xnxo2_1": "dual-output XOR/XNOR",
@@ -94,7 +91,7 @@ def kit_width(cell):
 
 # -- Table lookups -------------------------------------------------------------
 
-def at_point(arc, table, slew=POINT_SLEW_NS, load=POINT_LOAD_PF, source="tables"):
+def at_point(arc, table, slew, load, source="tables"):
     slews = arc["slews_ns"]
     loads = arc["loads_pf"]
     try:
@@ -204,9 +201,13 @@ def page(cell, chars, levels, cdl):
     out += [table(["pin", "direction", "C typ (fF)", "C slow (fF)", "max C (fF)"], rows), ""]
     out += pass_inputs(chars)
 
+    try:
+        slew, load = point_of(typ)
+    except SpecifyError as error:
+        raise DatasheetError(str(error)) from None
     out += ["## 4 Delay and energy", "",
-            f"Each arc is quoted at an input transition of {POINT_SLEW_NS} ns and a load of "
-            f"{POINT_LOAD_PF * 1e3:.1f} fF. Liberty holds the largest delay and, apart from it, the "
+            f"Each arc is quoted at an input transition of {slew} ns and a load of "
+            f"{load * 1e3:.2f} fF, the middle of the cell's own load index. Liberty holds the largest delay and, apart from it, the "
             "largest transition over the side states kept in screening, so the two can come from "
             "different states. Energy is the internal energy of one output edge, drawn from the "
             "supplies less leakage, averaged over the kept states. A pass output takes its charge "
@@ -214,13 +215,15 @@ def page(cell, chars, levels, cdl):
     rows = []
     slow = chars[CORNERS[1]]
     for (name, arc), (_, arc_slow) in zip(arcs_of(typ), arcs_of(slow)):
-        for edge, delay, slew, energy in (("rise", "cell_rise", "rise_transition", "rise_power"),
+        for edge, delay, transition, energy in (("rise", "cell_rise", "rise_transition", "rise_power"),
                                           ("fall", "cell_fall", "fall_transition", "fall_power")):
             rows.append([f"{arc['input']} to {name}", edge,
-                         f"{at_point(arc, delay) * 1e3:.1f}", f"{at_point(arc_slow, delay) * 1e3:.1f}",
-                         f"{at_point(arc, slew) * 1e3:.1f}", f"{at_point(arc_slow, slew) * 1e3:.1f}",
-                         f"{at_point(arc, energy, source='energy_pj') * 1e3:.2f}",
-                         f"{at_point(arc_slow, energy, source='energy_pj') * 1e3:.2f}"])
+                         f"{at_point(arc, delay, slew, load) * 1e3:.1f}",
+                         f"{at_point(arc_slow, delay, slew, load) * 1e3:.1f}",
+                         f"{at_point(arc, transition, slew, load) * 1e3:.1f}",
+                         f"{at_point(arc_slow, transition, slew, load) * 1e3:.1f}",
+                         f"{at_point(arc, energy, slew, load, source='energy_pj') * 1e3:.2f}",
+                         f"{at_point(arc_slow, energy, slew, load, source='energy_pj') * 1e3:.2f}"])
     out += [table(["arc", "output", "delay typ (ps)", "delay slow (ps)", "transition typ (ps)",
                    "transition slow (ps)", "energy typ (fJ)", "energy slow (fJ)"], rows), ""]
 

@@ -34,9 +34,19 @@ class Cell:
     pass_outputs: tuple
     power: str
     ground: str
+    nodes: tuple = ()
+    load_top_pf: float = 0.3
+    pass_load_pf: float = 0.0234
+    max_capacitance_pf: tuple = ()
 
     def function(self, output):
         return dict(zip(self.outputs, self.functions))[output]
+
+    def node_function(self, node):
+        return dict(self.nodes)[node]
+
+    def stated_limit(self, output):
+        return dict(self.max_capacitance_pf).get(output)
 
     @property
     def pins(self):
@@ -47,14 +57,23 @@ class Cell:
         return (self.power, self.ground)
 
 
+REQUIRED = {"inputs", "outputs", "pass_outputs", "power", "ground", "load_top_pf", "pass_load_pf"}
+OPTIONAL = {"nodes", "max_capacitance_pf"}
+
+
+def positive_number(name, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise CellError(f"{name}: {key} = {value!r} is not a positive number")
+    return float(value)
+
+
 def cell_from_entry(name, entry):
     if not isinstance(entry, dict):
         raise CellError(f"{name}: description is not a table")
-    known = {"inputs", "outputs", "pass_outputs", "power", "ground"}
-    unknown = sorted(set(entry) - known)
+    unknown = sorted(set(entry) - REQUIRED - OPTIONAL)
     if unknown:
         raise CellError(f"{name}: unknown keys {unknown}")
-    missing = sorted(known - set(entry))
+    missing = sorted(REQUIRED - set(entry))
     if missing:
         raise CellError(f"{name}: missing keys {missing}")
 
@@ -62,22 +81,34 @@ def cell_from_entry(name, entry):
     outputs = tuple(entry["outputs"])
     functions = tuple(entry["outputs"][output] for output in outputs)
     pass_outputs = tuple(entry["pass_outputs"])
+    nodes = tuple(entry.get("nodes", {}).items())
     if not inputs or not outputs:
         raise CellError(f"{name}: a cell needs inputs and outputs")
-    pins = inputs + outputs + (entry["power"], entry["ground"])
-    if len(set(pins)) != len(pins):
-        raise CellError(f"{name}: a pin is named twice in {pins}")
+    pins = inputs + outputs + (entry["power"], entry["ground"]) + tuple(node for node, _ in nodes)
+    if len({pin.upper() for pin in pins}) != len(pins):
+        raise CellError(f"{name}: a pin or node is named twice in {pins}")
     for pin in pins:
         if not re.fullmatch(r"[A-Z][A-Z0-9_]*", pin):
             raise CellError(f"{name}: pin {pin!r} is not an upper-case identifier")
-    for output, function in zip(outputs, functions):
+    for output, function in list(zip(outputs, functions)) + list(nodes):
         used = function_inputs(function)
         if not used <= set(inputs):
             raise CellError(f"{name}: {output} = {function} reads {sorted(used - set(inputs))}, not inputs")
     stray = sorted(set(pass_outputs) - set(outputs))
     if stray:
         raise CellError(f"{name}: pass outputs {stray} are not outputs")
-    return Cell(name, inputs, outputs, functions, pass_outputs, entry["power"], entry["ground"])
+
+    load_top = positive_number(name, "load_top_pf", entry["load_top_pf"])
+    pass_load = positive_number(name, "pass_load_pf", entry["pass_load_pf"])
+    limits = {}
+    for output, value in entry.get("max_capacitance_pf", {}).items():
+        if output not in outputs:
+            raise CellError(f"{name}: max_capacitance_pf names {output}, not an output")
+        limits[output] = positive_number(name, f"max_capacitance_pf.{output}", value)
+        if limits[output] > load_top:
+            raise CellError(f"{name}: {output} may carry {limits[output]} pF, beyond the index's {load_top} pF")
+    return Cell(name, inputs, outputs, functions, pass_outputs, entry["power"], entry["ground"], nodes, load_top,
+                pass_load, tuple(limits.items()))
 
 
 def load_cells(path=DESCRIPTIONS):
@@ -187,6 +218,17 @@ def timing_sense(senses):
     if senses == {NEGATIVE}:
         return NEGATIVE
     return NON_UNATE
+
+
+def path_groups(cell, pin, output, states):
+    # Side states that differ only in inputs the output does not read give
+    # the same arc, so one member of each group stands for it.
+    support = function_inputs(cell.function(output)) - {pin}
+    groups = {}
+    for state, sense in states:
+        key = tuple((name, value) for name, value in state.values if name in support)
+        groups.setdefault(key, []).append((state, sense))
+    return list(groups.values())
 
 
 def arcs(cell):

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import decks, grid
-from .cells import SideState, arcs, check_ports, read_subckt, stimuli, timing_sense, vectors
+from .cells import SideState, arcs, check_ports, path_groups, read_subckt, stimuli, timing_sense, vectors
 from .corners import SLOW
 from .states import keep_apart
 from .tables import (Catalogue, TableError, arc_table, as_rows, check_positive, input_edge, internal_energy,
@@ -18,7 +18,11 @@ from .tables import (Catalogue, TableError, arc_table, as_rows, check_positive, 
 REFINE_ROUNDS = 1
 LIMIT_ROUNDS = 8
 LOAD_RESOLUTION_PF = 0.001
-REST_TOLERANCE = 0.01
+REST_TOLERANCE = decks.SETTLE_SHARE
+WINDOW_MARGIN = 1.5
+WINDOW_FLOOR_NS = 0.15
+TIE_RELATIVE = 0.02
+TIE_ABSOLUTE_NS = 0.002
 CAPACITANCE_FACTOR = 1.35
 PASS_SHARE = 0.5
 NETLIST = "build/extracted/{cell}.spice"
@@ -38,6 +42,7 @@ class Arc:
     states: tuple
     sense: str
     kept: list = field(default_factory=list)
+    groups: list = field(default_factory=list)
     screen: dict = field(default_factory=dict)
     slews: tuple = grid.SLEWS_NS
     loads: tuple = grid.LOADS_PF
@@ -56,6 +61,11 @@ class CornerResult:
     corner: object
     arcs: list
     points: list = field(default_factory=list)
+    screen_points: list = field(default_factory=list)
+    settles: list = field(default_factory=list)
+    window: object = None
+    table_points: int = 0
+    table_seconds: float = 0.0
     energy_points: dict = field(default_factory=dict)
     simulated: set = field(default_factory=set)
     pin_charges: dict = field(default_factory=dict)
@@ -67,22 +77,43 @@ class CornerResult:
 # -- Reading results -----------------------------------------------------------
 
 def rest_faults(rests, vdd, tolerance=REST_TOLERANCE):
-    # rests: (tag, window, node, level, kind, value); outputs must sit at their
-    # rail and every internal node at one level a vector at every window end
+    # rests: (tag, window, node, level, value); every output and listed node
+    # must sit within the share of the rail its function gives
     faults = []
-    groups = {}
-    for tag, window, node, level, kind, value in rests:
-        if kind == "output":
-            if abs(value - level * vdd) > tolerance * vdd:
-                faults.append(f"{tag} window {window}: {node} at {value:.4f} V, not settled at {level * vdd:.4f} V")
-        else:
-            groups.setdefault((tag, node, level), []).append((window, value))
-    for (tag, node, level), readings in groups.items():
-        values = [value for _, value in readings]
-        if max(values) - min(values) > tolerance * vdd:
-            faults.append(f"{tag}: internal node {node} rests between {min(values):.4f} and {max(values):.4f} V "
-                          f"for input level {level}")
+    for tag, window, node, level, value in rests:
+        if abs(value - level * vdd) > tolerance * vdd:
+            faults.append(f"{tag} window {window}: {node} at {value:.4f} V, not within {tolerance:.0%} of "
+                          f"{level * vdd:.4f} V")
     return faults
+
+
+def fit_window(settles, floor=WINDOW_FLOOR_NS, margin=WINDOW_MARGIN):
+    # settles: (load pF, ns after the ramp's end); the window is a line in the
+    # load that covers every screened settle time with the margin
+    if not settles:
+        raise CharError("no settle time was measured to set the window from")
+    for load, value in settles:
+        if not (math.isfinite(load) and math.isfinite(value)):
+            raise CharError(f"settle time {value!r} at {load!r} pF is not finite")
+    by_load = {}
+    for load, value in settles:
+        by_load[load] = max(by_load.get(load, value), value)
+    lightest = min(by_load)
+    base = max(by_load[lightest], 0.0)
+    slope = max([(value - base) / (load - lightest) for load, value in by_load.items() if load > lightest] + [0.0])
+    return decks.Window(round(max(floor, margin * base), 4), round(margin * slope, 2))
+
+
+def load_index(top, count=7, first=grid.LOADS_PF[0]):
+    # geometric from the kit's smallest load to the cell's own top
+    if not top > first:
+        raise CharError(f"the load index cannot end at {top} pF, below its first point {first} pF")
+    ratio = (top / first) ** (1 / (count - 1))
+    return tuple(float(f"{first * ratio ** k:.3g}") for k in range(count - 1)) + (float(f"{top:.4g}"),)
+
+
+def tied(first, second, relative=TIE_RELATIVE, absolute=TIE_ABSOLUTE_NS * 1e-9):
+    return abs(first - second) <= max(relative * min(abs(first), abs(second)), absolute)
 
 
 class Characteriser:
@@ -95,15 +126,21 @@ class Characteriser:
             raise CharError(f"{cell.name}: {self.netlist} is missing; run `make extract` first")
         self.ports, self.internal = read_subckt(self.netlist, cell.name)
         check_ports(cell, self.ports)
+        found = {node.upper() for node in self.internal}
+        absent = [node for node, _ in cell.nodes if node not in found]
+        if absent:
+            raise CharError(f"{cell.name}: listed nodes {absent} are not in {self.netlist}")
         self.include = Path("..", "..", "extracted", self.netlist.name).as_posix()
+        self.index = load_index(cell.load_top_pf)
         self.slews = Catalogue(grid.SLEWS_NS)
-        self.loads = Catalogue(grid.LOADS_PF)
+        self.loads = Catalogue(self.index + (decks.CHARGE_LOAD_PF, cell.pass_load_pf))
         self.stimuli = stimuli(cell)
         self.results = {corner.name: CornerResult(corner, self.new_arcs()) for corner in corners}
         self.deck_count = 0
 
     def new_arcs(self):
-        return [Arc(pin, output, states, timing_sense(sense for _, sense in states))
+        return [Arc(pin, output, states, timing_sense(sense for _, sense in states),
+                    groups=path_groups(self.cell, pin, output, states), loads=self.index)
                 for pin, output, states in arcs(self.cell)]
 
     # -- Submitting ------------------------------------------------------------
@@ -115,8 +152,8 @@ class Characteriser:
     def walk(self, result, stimulus, load, slews):
         slews = sorted(slews)
         name = self.deck_name(result.corner, "walk", stimulus.label, f"l{self.loads.key(load)}")
-        deck = decks.walk_deck(name, self.cell, self.ports, self.internal, result.corner, self.include, stimulus,
-                               load, slews, [self.slews.key(slew) for slew in slews], self.loads.key(load))
+        deck = decks.walk_deck(name, self.cell, self.ports, result.corner, self.include, stimulus, load, slews,
+                               [self.slews.key(slew) for slew in slews], self.loads.key(load), result.window)
         for slew in slews:
             key = (stimulus.label, slew, load)
             if key in result.simulated:
@@ -128,6 +165,9 @@ class Characteriser:
         for result, deck, future in jobs:
             values = future.result()
             result.runs += 1
+            if deck.kind == "walk":
+                result.table_points += deck.points
+                result.table_seconds += deck.seconds
             self.absorb(result, deck, values)
 
     def absorb(self, result, deck, values):
@@ -137,8 +177,12 @@ class Characteriser:
             kind = meaning[0]
             if kind in ("delay", "transition"):
                 pin, state, output, mark, slew_key, load_key = meaning[1:]
-                result.points.append(((pin, state, output, mark, self.slews.value(slew_key),
-                                       self.loads.value(load_key), kind), value))
+                point = ((pin, state, output, mark, self.slews.value(slew_key), self.loads.value(load_key), kind),
+                         value)
+                (result.screen_points if deck.kind == "screen" else result.points).append(point)
+            elif kind == "settle":
+                node, slew_key, load_key, ramp_end = meaning[1:]
+                result.settles.append((self.loads.value(load_key), value * 1e9 - ramp_end))
             elif kind == "supply_charge":
                 pin, state, mark, slew_key, load_key, window = meaning[1:]
                 key = (pin, state, mark, self.slews.value(slew_key), self.loads.value(load_key))
@@ -174,16 +218,29 @@ class Characteriser:
 
     # -- Plan ------------------------------------------------------------------
 
+    def screened(self):
+        # one member of each group of every arc, and for a group of several
+        # the next member, whose tie is confirmed at one point
+        members, ties = [], []
+        for arc in self.results[self.corners[0].name].arcs:
+            for group in arc.groups:
+                members.append(self.stimulus(arc.input, group[0][0]))
+                if len(group) > 1:
+                    ties.append(self.stimulus(arc.input, group[1][0]))
+        members = list(dict.fromkeys(members))
+        return members, [stimulus for stimulus in dict.fromkeys(ties) if stimulus not in members]
+
     def screen(self):
+        members, ties = self.screened()
+        points = grid.screen_points(grid.SLEWS_NS, self.index)
         jobs = []
         for result in self.results.values():
-            points = grid.screen_points(grid.SLEWS_NS, grid.LOADS_PF)
-            by_load = {}
-            for slew, load in points:
-                by_load.setdefault(load, []).append(slew)
-            for stimulus in self.stimuli:
-                for load, slews in by_load.items():
-                    jobs.append(self.walk(result, stimulus, load, slews))
+            for k, (slew, load) in enumerate(points):
+                chosen = members + (ties if k == len(points) - 1 else [])
+                name = self.deck_name(result.corner, "screen", f"s{self.slews.key(slew)}", f"l{self.loads.key(load)}")
+                deck = decks.screen_deck(name, self.cell, self.ports, result.corner, self.include, chosen, slew, load,
+                                         self.slews.key(slew), self.loads.key(load))
+                jobs.append((result, deck, self.pool.submit(deck)))
         return jobs
 
     def statics(self):
@@ -198,39 +255,60 @@ class Characteriser:
                 others = [other for other in self.cell.inputs if other != pin]
                 for values in vectors(others):
                     state = SideState(tuple(values.items()))
-                    follower = next((stimulus for stimulus in self.stimuli
-                                     if stimulus.input == pin and stimulus.state == state), None)
-                    for load in (decks.CHARGE_LOAD_PF, decks.PASS_LOAD_PF):
+                    for load in (decks.CHARGE_LOAD_PF, self.cell.pass_load_pf):
                         name = self.deck_name(corner, "charge", f"{pin.lower()}_{state.label}",
                                               f"l{self.loads.key(load)}")
-                        deck = decks.charge_deck(name, self.cell, self.ports, self.internal, corner, self.include,
-                                                 pin, state, follower, load)
+                        deck = decks.charge_deck(name, self.cell, self.ports, corner, self.include, pin, state, load)
                         jobs.append((result, deck, self.pool.submit(deck)))
         return jobs
 
+    def screen_value(self, result, wanted):
+        matches = [value for key, value in result.screen_points if key == wanted]
+        if len(matches) != 1:
+            raise CharError(f"{self.where(result)}: screen point {wanted} appears {len(matches)} times")
+        return matches[0]
+
     def choose_states(self):
-        screen = grid.screen_points(grid.SLEWS_NS, grid.LOADS_PF)
+        screen = grid.screen_points(grid.SLEWS_NS, self.index)
         for result in self.results.values():
             for arc in result.arcs:
                 figures = {"delay": {}, "transition": {}}
-                for state, sense in arc.states:
+                for group in arc.groups:
+                    state, sense = group[0]
                     for quantity, by_state in figures.items():
                         values = {}
                         for rising in (True, False):
                             mark = input_edge(sense, rising)
                             for slew, load in screen:
                                 wanted = (arc.input, state.label, arc.output, mark, slew, load, quantity)
-                                matches = [value for key, value in result.points if key == wanted]
-                                if len(matches) != 1:
-                                    raise CharError(f"{self.where(result)}: screen point {arc.name} {state.label} "
-                                                    f"{mark} {quantity} at {slew} ns, {load} pF appears "
-                                                    f"{len(matches)} times")
-                                values[(rising, slew, load)] = matches[0]
+                                values[(rising, slew, load)] = self.screen_value(result, wanted)
                         by_state[state.label] = values
+                    if len(group) > 1:
+                        self.confirm_tie(result, arc, group, screen[-1])
                 arc.screen = figures
                 kept = keep_apart(figures["delay"], figures["transition"])
-                arc.kept = [state for state, _ in arc.states if state.label in kept]
+                arc.kept = [group[0][0] for group in arc.groups if group[0][0].label in kept]
                 arc.kept.sort(key=lambda state: kept.index(state.label))
+
+    def confirm_tie(self, result, arc, group, point):
+        slew, load = point
+        (first, sense), (second, _) = group[0], group[1]
+        for quantity in ("delay", "transition"):
+            for rising in (True, False):
+                mark = input_edge(sense, rising)
+                one = self.screen_value(result, (arc.input, first.label, arc.output, mark, slew, load, quantity))
+                other = self.screen_value(result, (arc.input, second.label, arc.output, mark, slew, load, quantity))
+                if not tied(one, other):
+                    raise CharError(f"{self.where(result)}: {arc.name} {quantity} under {first.label} and "
+                                    f"{second.label} differ ({one:.4g} and {other:.4g} s), though the output does "
+                                    "not read the inputs between them")
+
+    def windows(self):
+        for result in self.results.values():
+            try:
+                result.window = fit_window(result.settles)
+            except CharError as error:
+                raise CharError(f"{self.where(result)}: {error}") from None
 
     def stimulus(self, pin, state):
         for stimulus in self.stimuli:
@@ -397,8 +475,10 @@ class Characteriser:
     # -- Load limit ------------------------------------------------------------
 
     def limit_search(self, result, limit=grid.SLEWS_NS[-1], resolution=LOAD_RESOLUTION_PF):
-        outputs = [output for output in self.cell.outputs if output in self.cell.pass_outputs]
-        if not outputs:
+        stated = {output: self.cell.stated_limit(output) for output in self.cell.outputs
+                  if self.cell.stated_limit(output) is not None}
+        searched = [output for output in self.cell.pass_outputs if output not in stated]
+        if not stated and not searched:
             return {}, []
 
         def ensure(loads):
@@ -423,41 +503,54 @@ class Characteriser:
         # A pass output follows its input, so the largest input transition
         # leaves it at the limit by a few ps at any load. The limit is taken
         # over the smaller input transitions, so it does not hinge on those ps.
-        smallest, largest = grid.LOADS_PF[0], grid.LOADS_PF[-1]
-        ensure([smallest, largest])
         below = [slew for slew in grid.SLEWS_NS if slew < limit]
-        considered = {}
-        for output in outputs:
+        excluded = sorted(slew for slew in grid.SLEWS_NS if slew not in below)
+        smallest, largest = self.index[0], self.index[-1]
+
+        # A stated load is the specification's; the transition rule only bounds it.
+        for output, value in stated.items():
+            column = min(load for load in self.index if load >= value)
+            ensure([column])
+            if worst(output, column, below) > limit:
+                raise CharError(f"{self.where(result)}: {output} exceeds {limit} ns at {column} pF, so its "
+                                f"stated max_capacitance of {value} pF breaks the transition rule")
+        if not searched:
+            return dict(stated), excluded
+
+        ensure([smallest, largest])
+        for output in searched:
             if worst(output, smallest, below) > limit:
                 raise CharError(f"{self.where(result)}: {output} exceeds {limit} ns at {smallest} pF for an "
                                 f"input transition below it")
-            considered[output] = below
-        excluded = sorted(slew for slew in grid.SLEWS_NS if slew not in below)
 
-        readings = {output: {} for output in outputs}
-        for load in grid.LOADS_PF:
+        readings = {output: {} for output in searched}
+        for load in self.index:
             if all((stimulus.label, slew, load) in result.simulated
                    for stimulus in self.stimuli for slew in grid.SLEWS_NS):
-                for output in outputs:
-                    readings[output][load] = worst(output, load, considered[output])
+                for output in searched:
+                    readings[output][load] = worst(output, load, below)
         found = {}
         for _ in range(LIMIT_ROUNDS):
             wanted = set()
-            for output in outputs:
+            for output in searched:
                 if output in found:
                     continue
                 best = load_limit(readings[output], limit, resolution)
                 if best is not None:
                     found[output] = best
                     continue
-                guess = next_load(readings[output], limit, resolution, 10 * grid.LOADS_PF[-1])
+                guess = next_load(readings[output], limit, resolution, 10 * largest)
                 wanted.update({guess, round(guess + resolution, 9)})
-            if len(found) == len(outputs):
-                return found, excluded
+            if len(found) == len(searched):
+                beyond = {output: value for output, value in found.items() if value > largest}
+                if beyond:
+                    raise CharError(f"{self.where(result)}: max_capacitance {beyond} lies beyond the load index, "
+                                    f"which ends at {largest} pF")
+                return {**stated, **found}, excluded
             ensure(sorted(wanted))
-            for output in outputs:
+            for output in searched:
                 for load in wanted:
-                    readings[output][load] = worst(output, load, considered[output])
+                    readings[output][load] = worst(output, load, below)
         raise CharError(f"{self.where(result)}: the load limit did not close within {LIMIT_ROUNDS} rounds")
 
     # -- Whole cell ------------------------------------------------------------
@@ -465,6 +558,7 @@ class Characteriser:
     def run(self, slow_corner):
         self.collect(self.screen() + self.statics())
         self.choose_states()
+        self.windows()
         self.tables()
         self.energies()
 
@@ -473,9 +567,18 @@ class Characteriser:
             limit_result = CornerResult(slow_corner, self.new_arcs())
             self.results[slow_corner.name] = limit_result
             self.limit_only = slow_corner.name
+            self.collect(self.screen_one(limit_result))
+            limit_result.window = fit_window(limit_result.settles)
         else:
             self.limit_only = None
         self.limits, self.excluded = self.limit_search(limit_result)
+
+    def screen_one(self, result):
+        saved, self.results = self.results, {result.corner.name: result}
+        try:
+            return self.screen()
+        finally:
+            self.results = saved
 
     def records(self, area):
         records = {}
@@ -504,7 +607,7 @@ class Characteriser:
                 "spread": max(every) / min(every),
                 "one_value_fits": fits_every_state(every),
                 "states": {f"{state} {mark}": value for (state, mark), value in sorted(values.items())},
-                "loaded": pass_load(values, loaded[pin], decks.CHARGE_LOAD_PF, decks.PASS_LOAD_PF),
+                "loaded": pass_load(values, loaded[pin], decks.CHARGE_LOAD_PF, self.cell.pass_load_pf),
             })
 
         outputs = []
@@ -556,7 +659,13 @@ class Characteriser:
             "inputs": inputs,
             "outputs": outputs,
             "max_capacitance": {"corner": SLOW, "limit_ns": grid.SLEWS_NS[-1],
-                                "excluded_input_transitions_ns": self.excluded},
+                                "excluded_input_transitions_ns": self.excluded,
+                                "stated": dict(self.cell.max_capacitance_pf)},
+            "loads_pf": list(self.index),
+            "window": {"base_ns": result.window.base_ns, "per_pf": result.window.per_pf},
+            "table_points": result.table_points,
+            "table_seconds": round(result.table_seconds, 2),
+            "seconds_per_point": round(result.table_seconds / result.table_points, 4) if result.table_points else None,
             "runs": result.runs,
         }
 

@@ -4,32 +4,42 @@
 
 from dataclasses import dataclass, field
 
+from .cells import evaluate
 from .grid import DELAY_SHARE, LOADS_PF, SLEW_HIGH, SLEW_LOW, SLEWS_NS, full_ramp
 
 # -- Time base -----------------------------------------------------------------
 
 # Times in the decks are in ns and loads in pF, written with their units.
-# A window holds one input edge and lets every node settle before the next,
-# so its length grows with the load.
+# A window holds one input edge and lets every node settle before the next.
 START_NS = 1.0
-SETTLE_BASE_NS = 2.0
-SETTLE_NS_PER_PF = 60.0
 STEP_NS = 0.01
 MAX_STEP_NS = 0.05
 MAX_STEP_NS_PER_PF = 2.5
 MAX_STEP_CEILING_NS = 0.2
 FIRST_MARK_NS = 0.001
-MARK_RATIO = 1.05
-MARK_SHARE_OF_RAMP = 0.02
+MARK_RATIO = 1.15
+MARKS_PER_RAMP = 40
+RELTOL = 1e-2
+SETTLE_SHARE = 0.02
 CHARGE_SLEW_NS = SLEWS_NS[0]
 CHARGE_LOAD_PF = LOADS_PF[0]
-PASS_LOAD_PF = LOADS_PF[1]
+SETUP_SLEW_NS = SLEWS_NS[0]
 TAIL_NS = 0.1
 SEED = 1
 
 
-def settle(load):
-    return SETTLE_BASE_NS + SETTLE_NS_PER_PF * load
+@dataclass(frozen=True)
+class Window:
+    base_ns: float
+    per_pf: float
+
+    def settle(self, load):
+        return self.base_ns + self.per_pf * load
+
+
+# Screening and pin charge run before any window is known, so they take a
+# generous one; the tables take the window fitted to the screening runs.
+GENEROUS = Window(2.0, 60.0)
 
 
 def max_step(load):
@@ -50,6 +60,9 @@ class Deck:
     lines: list = field(default_factory=list)
     labels: dict = field(default_factory=dict)
     where: str = ""
+    kind: str = ""
+    points: int = 0
+    seconds: float = 0.0
 
     def measure(self, analysis, label, body, meaning):
         label = label.lower()
@@ -72,7 +85,7 @@ def header(deck, corner, netlist):
         f".include {netlist}",
         f".temp {number(corner.temp)}",
         f".param vdd={number(corner.vdd)}",
-        f".option seed={SEED}",
+        f".option seed={SEED} reltol={RELTOL:g}",
         "",
     ]
 
@@ -96,121 +109,208 @@ def controls(deck):
     deck.lines += ["", ".control", "set num_threads=1", ".endc"]
 
 
-# -- Edge walks ----------------------------------------------------------------
+# -- Input sequences -----------------------------------------------------------
 
 @dataclass(frozen=True)
-class Edge:
+class Step:
+    # every input level after the step, and the inputs that ramp in it
     slew: float
-    rising: bool
     start: float
     end: float
+    before: tuple
+    after: tuple
+    stimulus: object = None
+    rising: bool = False
 
     @property
     def mark(self):
         return "r" if self.rising else "f"
 
+    @property
+    def ramp_end(self):
+        return self.start + full_ramp(self.slew)
 
-def walk_edges(slews, load):
-    edges, time = [], START_NS + settle(load)
+    def vector(self):
+        return dict(self.after)
+
+
+def sequence(first, moves, load, window):
+    # first: the input vector at t = 0; moves: (vector, slew, stimulus, rising)
+    steps, time, current = [], START_NS + window.settle(load), tuple(sorted(first.items()))
+    for vector, slew, stimulus, rising in moves:
+        after = tuple(sorted(vector.items()))
+        end = time + full_ramp(slew) + window.settle(load)
+        steps.append(Step(slew, time, end, current, after, stimulus, rising))
+        time, current = end, after
+    return steps
+
+
+def walk_steps(stimulus, load, slews, window):
+    state = stimulus.state.assignment()
+    moves = []
     for slew in slews:
         for rising in (True, False):
-            end = time + full_ramp(slew) + settle(load)
-            edges.append(Edge(slew, rising, time, end))
-            time = end
-    return edges
+            moves.append(({**state, stimulus.input: int(rising)}, slew, stimulus, rising))
+    return sequence({**state, stimulus.input: 0}, moves, load, window)
 
 
-def marks(edges):
-    # A source held at 0 V with points spaced geometrically after each edge
-    # start: its breakpoints make the solver step finely where the output
-    # moves and coarsely once it has settled. The solver's own error control
-    # does not tighten the step around the kit's OSDI devices, and a uniform
-    # step fine enough for the sharpest edges costs several times more.
-    times = []
-    for edge in edges:
-        offset = max(FIRST_MARK_NS, MARK_SHARE_OF_RAMP * full_ramp(edge.slew))
-        while edge.start + offset < edge.end:
-            times.append(edge.start + offset)
+def screen_steps(stimuli, slew, load, window):
+    # each stimulus is entered by a setup step that is not measured
+    moves, first = [], None
+    for stimulus in stimuli:
+        start = {**stimulus.state.assignment(), stimulus.input: 0}
+        if first is None:
+            first = start
+        else:
+            moves.append((start, SETUP_SLEW_NS, None, False))
+        for rising in (True, False):
+            moves.append(({**start, stimulus.input: int(rising)}, slew, stimulus, rising))
+    return sequence(first, moves, load, window)
+
+
+def marks(steps):
+    # A source held at 0 V whose breakpoints make the solver step finely where
+    # the nodes move: evenly across each input ramp, and geometrically from
+    # each step's start to its end. The solver's own error control does not
+    # tighten the step around the kit's OSDI devices, and a uniform step fine
+    # enough for the sharpest edges costs several times more.
+    times = set()
+    for step in steps:
+        ramp = full_ramp(step.slew)
+        for k in range(1, MARKS_PER_RAMP + 1):
+            times.add(round(step.start + ramp * k / MARKS_PER_RAMP, 6))
+        offset = FIRST_MARK_NS
+        while step.start + offset < step.end:
+            times.add(round(step.start + offset, 6))
             offset *= MARK_RATIO
-    body = "\n".join(f"+ {number(time)}n 0" for time in times)
+    body = "\n".join(f"+ {number(time)}n 0" for time in sorted(times))
     return f"vmark mark 0 pwl(\n+ 0 0\n{body})"
 
 
-def ramp_source(pin, edges):
-    points = ["0 0"]
-    for edge in edges:
-        before, after = ("0", "{vdd}") if edge.rising else ("{vdd}", "0")
-        points.append(f"{number(edge.start)}n {before}")
-        points.append(f"{number(edge.start + full_ramp(edge.slew))}n {after}")
-    body = "\n".join(f"+ {point}" for point in points)
-    return f"v{pin.lower()} {pin.lower()} 0 pwl(\n{body})"
+def sources(inputs, first, steps):
+    lines = []
+    for pin in inputs:
+        points = [f"0 {level(first[pin])}"]
+        for step in steps:
+            before, after = dict(step.before)[pin], dict(step.after)[pin]
+            if before != after:
+                points.append(f"{number(step.start)}n {level(before)}")
+                points.append(f"{number(step.ramp_end)}n {level(after)}")
+        body = "\n".join(f"+ {point}" for point in points)
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(\n{body})")
+    return lines
 
 
-def rest_measures(deck, nodes, edges, stimulus, tag):
-    # every node at the end of every window, and before the first edge
-    windows = [(0, 0, edges[0].start)]
-    for window, edge in enumerate(edges, 1):
-        windows.append((window, 1 if edge.rising else 0, edge.end))
-    for window, input_level, time in windows:
-        for node, probe, kind in nodes:
-            if kind == "output":
-                meaning = ("rest", tag, window, node, stimulus.output_level(node, input_level), kind)
-            else:
-                meaning = ("rest", tag, window, node, input_level, kind)
-            deck.measure("tran", f"zcv_{tag}_w{window}_{node.lower()}", f"find v({probe}) at={number(time)}n", meaning)
+def probe(cell, node):
+    return node.lower() if node in cell.outputs else f"xcell.{node.lower()}"
 
 
-def walk_deck(name, cell, ports, internal, corner, netlist, stimulus, load, slews, slew_keys, load_key):
-    edges = walk_edges(slews, load)
-    keys = dict(zip(slews, slew_keys))
-    deck = Deck(name, f"{cell.name} edge walk of {stimulus.input} under {stimulus.state.label} at {corner.name}")
-    header(deck, corner, netlist)
+def watched(cell):
+    return [(output, cell.function(output)) for output in cell.outputs] + list(cell.nodes)
+
+
+def rest_measures(deck, cell, first, steps, tag):
+    # every output and listed node at the end of every window, and before the first step
+    windows = [(0, steps[0].start, first)] + [(k, step.end, step.vector()) for k, step in enumerate(steps, 1)]
+    for window, time, vector in windows:
+        for node, function in watched(cell):
+            expected = evaluate(function, vector)
+            deck.measure("tran", f"zcv_{tag}_w{window}_{node.lower()}", f"find v({probe(cell, node)}) at={number(time)}n",
+                         ("rest", tag, window, node, expected))
+
+
+def edge_measures(deck, step, index, power=None):
+    stimulus = step.stimulus
+    tag = stimulus.label
+    direction = "rise" if step.rising else "fall"
+    span = f"td={number(step.start)}n"
+    for output in stimulus.outputs:
+        out_rising = stimulus.output_level(output, int(step.rising)) == 1
+        out_direction = "rise" if out_rising else "fall"
+        low, high = (SLEW_LOW, SLEW_HIGH) if out_rising else (SLEW_HIGH, SLEW_LOW)
+        point = (stimulus.input, stimulus.state.label, output, step.mark, *index)
+        deck.measure("tran", f"zcd_{tag}_{output}_{step.mark}_s{index[0]}_l{index[1]}",
+                     f"trig v({stimulus.input.lower()}) val='{DELAY_SHARE}*vdd' {span} {direction}=1 "
+                     f"targ v({output.lower()}) val='{DELAY_SHARE}*vdd' {span} {out_direction}=1",
+                     ("delay", *point))
+        deck.measure("tran", f"zct_{tag}_{output}_{step.mark}_s{index[0]}_l{index[1]}",
+                     f"trig v({output.lower()}) val='{low}*vdd' {span} {out_direction}=1 "
+                     f"targ v({output.lower()}) val='{high}*vdd' {span} {out_direction}=1",
+                     ("transition", *point))
+    if power is not None:
+        point = (stimulus.input, stimulus.state.label, step.mark, *index)
+        window = f"from={number(step.start)}n to={number(step.end)}n"
+        source = f"i(v{power.lower()})"
+        deck.measure("tran", f"zcq_{tag}_{step.mark}_s{index[0]}_l{index[1]}", f"integ {source} {window}",
+                     ("supply_charge", *point, step.end - step.start))
+        deck.measure("tran", f"zci_{tag}_{step.mark}_s{index[0]}_l{index[1]}",
+                     f"find {source} at={number(step.end)}n", ("supply_rest", *point))
+
+
+def settle_measures(deck, cell, step, index):
+    # the last time each node that moves crosses the band of its new rail
+    tag = step.stimulus.label
+    before, after = dict(step.before), step.vector()
+    for node, function in watched(cell):
+        old, new = evaluate(function, before), evaluate(function, after)
+        if old == new:
+            continue
+        share = 1 - SETTLE_SHARE if new else SETTLE_SHARE
+        direction = "rise" if new else "fall"
+        deck.measure("tran", f"zcs_{tag}_{step.mark}_s{index[0]}_l{index[1]}_{node.lower()}",
+                     f"when v({probe(cell, node)})='{share}*vdd' {direction}=last "
+                     f"from={number(step.start)}n to={number(step.end)}n",
+                     ("settle", node, *index, step.ramp_end))
+
+
+def transient(deck, cell, ports, steps, first, load):
     supply(deck, cell)
-    deck.lines.append(ramp_source(stimulus.input, edges))
-    deck.lines.append(marks(edges))
-    for pin, value in stimulus.state.values:
-        deck.lines.append(f"v{pin.lower()} {pin.lower()} 0 {level(value)}")
+    deck.lines.extend(sources(cell.inputs, first, steps))
+    deck.lines.append(marks(steps))
     deck.lines.append(instance(cell, ports))
     for output in cell.outputs:
         deck.lines.append(f"cload_{output.lower()} {output.lower()} 0 {number(load)}p")
-    deck.lines.append(f".tran {STEP_NS}n {number(edges[-1].end + TAIL_NS)}n 0 {number(max_step(load))}n")
+    deck.lines.append(f".tran {STEP_NS}n {number(steps[-1].end + TAIL_NS)}n 0 {number(max_step(load))}n")
     deck.lines.append("")
 
-    tag = stimulus.label
-    for edge in edges:
-        index = f"s{keys[edge.slew]}_l{load_key}"
-        direction = "rise" if edge.rising else "fall"
-        span = f"td={number(edge.start)}n"
-        for output in stimulus.outputs:
-            out_rising = stimulus.output_level(output, 1 if edge.rising else 0) == 1
-            out_direction = "rise" if out_rising else "fall"
-            low, high = (SLEW_LOW, SLEW_HIGH) if out_rising else (SLEW_HIGH, SLEW_LOW)
-            point = (stimulus.input, stimulus.state.label, output, edge.mark, keys[edge.slew], load_key)
-            deck.measure("tran", f"zcd_{tag}_{output}_{edge.mark}_{index}",
-                         f"trig v({stimulus.input.lower()}) val='{DELAY_SHARE}*vdd' {span} {direction}=1 "
-                         f"targ v({output.lower()}) val='{DELAY_SHARE}*vdd' {span} {out_direction}=1",
-                         ("delay", *point))
-            deck.measure("tran", f"zct_{tag}_{output}_{edge.mark}_{index}",
-                         f"trig v({output.lower()}) val='{low}*vdd' {span} {out_direction}=1 "
-                         f"targ v({output.lower()}) val='{high}*vdd' {span} {out_direction}=1",
-                         ("transition", *point))
-        point = (stimulus.input, stimulus.state.label, edge.mark, keys[edge.slew], load_key)
-        window = f"from={number(edge.start)}n to={number(edge.end)}n"
-        deck.measure("tran", f"zcq_{tag}_{edge.mark}_{index}", f"integ i(v{cell.power.lower()}) {window}",
-                     ("supply_charge", *point, edge.end - edge.start))
-        deck.measure("tran", f"zci_{tag}_{edge.mark}_{index}", f"find i(v{cell.power.lower()}) at={number(edge.end)}n",
-                     ("supply_rest", *point))
 
-    nodes = [(output, output.lower(), "output") for output in cell.outputs]
-    nodes += [(node, f"xcell.{node.lower()}", "internal") for node in internal]
-    rest_measures(deck, nodes, edges, stimulus, tag)
+# -- Edge walks ----------------------------------------------------------------
+
+def walk_deck(name, cell, ports, corner, netlist, stimulus, load, slews, slew_keys, load_key, window):
+    steps = walk_steps(stimulus, load, slews, window)
+    keys = dict(zip(slews, slew_keys))
+    first = {**stimulus.state.assignment(), stimulus.input: 0}
+    deck = Deck(name, f"{cell.name} edge walk of {stimulus.input} under {stimulus.state.label} at {corner.name}",
+                kind="walk")
+    header(deck, corner, netlist)
+    transient(deck, cell, ports, steps, first, load)
+    deck.points = len(slews)
+    for step in steps:
+        edge_measures(deck, step, (keys[step.slew], load_key), cell.power)
+    rest_measures(deck, cell, first, steps, stimulus.label)
+    controls(deck)
+    return deck
+
+
+def screen_deck(name, cell, ports, corner, netlist, stimuli, slew, load, slew_key, load_key, window=GENEROUS):
+    steps = screen_steps(stimuli, slew, load, window)
+    first = {**stimuli[0].state.assignment(), stimuli[0].input: 0}
+    deck = Deck(name, f"{cell.name} screening walk of every stimulus at {number(slew)} ns, {number(load)} pF, "
+                      f"{corner.name}", kind="screen")
+    header(deck, corner, netlist)
+    transient(deck, cell, ports, steps, first, load)
+    for step in steps:
+        if step.stimulus is not None:
+            edge_measures(deck, step, (slew_key, load_key))
+            settle_measures(deck, cell, step, (slew_key, load_key))
+    rest_measures(deck, cell, first, steps, "screen")
     controls(deck)
     return deck
 
 
 # -- Pin charge ----------------------------------------------------------------
 
-def charge_deck(name, cell, ports, internal, corner, netlist, pin, state, stimulus, load=CHARGE_LOAD_PF):
+def charge_deck(name, cell, ports, corner, netlist, pin, state, load=CHARGE_LOAD_PF, window=GENEROUS):
     # Every output carries the same load, and a pass output that follows the
     # pin adds that load to the pin's charge. Liberty's capacitance is taken
     # at the index's smallest load, and the charge at a larger one shows what
@@ -219,32 +319,21 @@ def charge_deck(name, cell, ports, internal, corner, netlist, pin, state, stimul
     charge_kind, rest_kind = ("pass_charge", "pass_rest") if loaded else ("pin_charge", "pin_rest")
     charge_label, rest_label, tag = ("zcu", "zcw", f"u_{pin}_{state.label}") if loaded else \
         ("zcp", "zcr", f"{pin}_{state.label}")
-    edges = walk_edges((CHARGE_SLEW_NS,), load)
-    deck = Deck(name, f"{cell.name} charge of {pin} under {state.label} at {number(load)} pF, {corner.name}")
+    first = {**state.assignment(), pin: 0}
+    moves = [({**first, pin: int(rising)}, CHARGE_SLEW_NS, None, rising) for rising in (True, False)]
+    steps = sequence(first, moves, load, window)
+    deck = Deck(name, f"{cell.name} charge of {pin} under {state.label} at {number(load)} pF, {corner.name}",
+                kind="charge")
     header(deck, corner, netlist)
-    supply(deck, cell)
-    deck.lines.append(ramp_source(pin, edges))
-    deck.lines.append(marks(edges))
-    for other, value in state.values:
-        deck.lines.append(f"v{other.lower()} {other.lower()} 0 {level(value)}")
-    for output in cell.outputs:
-        deck.lines.append(f"cload_{output.lower()} {output.lower()} 0 {number(load)}p")
-    deck.lines.append(instance(cell, ports))
-    deck.lines.append(f".tran {STEP_NS}n {number(edges[-1].end + TAIL_NS)}n 0 {number(max_step(load))}n")
-    deck.lines.append("")
-
-    for edge in edges:
-        window = f"from={number(edge.start)}n to={number(edge.end)}n"
-        deck.measure("tran", f"{charge_label}_{pin}_{state.label}_{edge.mark}", f"integ i(v{pin.lower()}) {window}",
-                     (charge_kind, pin, state.label, edge.mark))
-        deck.measure("tran", f"{rest_label}_{pin}_{state.label}_{edge.mark}",
-                     f"find i(v{pin.lower()}) at={number(edge.end)}n",
-                     (rest_kind, pin, state.label, edge.mark, edge.end - edge.start))
-
-    if stimulus is not None:
-        nodes = [(output, output.lower(), "output") for output in stimulus.outputs]
-        nodes += [(node, f"xcell.{node.lower()}", "internal") for node in internal]
-        rest_measures(deck, nodes, edges, stimulus, tag.lower())
+    transient(deck, cell, ports, steps, first, load)
+    for step in steps:
+        span = f"from={number(step.start)}n to={number(step.end)}n"
+        deck.measure("tran", f"{charge_label}_{pin}_{state.label}_{step.mark}", f"integ i(v{pin.lower()}) {span}",
+                     (charge_kind, pin, state.label, step.mark))
+        deck.measure("tran", f"{rest_label}_{pin}_{state.label}_{step.mark}",
+                     f"find i(v{pin.lower()}) at={number(step.end)}n",
+                     (rest_kind, pin, state.label, step.mark, step.end - step.start))
+    rest_measures(deck, cell, first, steps, tag.lower())
     controls(deck)
     return deck
 
@@ -253,7 +342,7 @@ def charge_deck(name, cell, ports, internal, corner, netlist, pin, state, stimul
 
 def leakage_deck(name, cell, ports, corner, netlist, vectors):
     # One copy a state, each on its own supply, solved in one operating point.
-    deck = Deck(name, f"{cell.name} leakage of every input state at {corner.name}")
+    deck = Deck(name, f"{cell.name} leakage of every input state at {corner.name}", kind="leakage")
     header(deck, corner, netlist)
     deck.lines.append("vsweep sweep 0 0")
     for copy, vector in enumerate(vectors):

@@ -6,6 +6,7 @@ import os
 import queue
 import shutil
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -60,8 +61,10 @@ class Pool:
             where = f"run folder {worker}, deck {path.name}"
             deck.where = where
             # No time-out: a run is bounded by its step count, never by the clock.
+            started = time.monotonic()
             done = subprocess.run(["ngspice", "-b", path.name], cwd=worker, env=self.environment,
                                   capture_output=True, text=True)
+            deck.seconds = time.monotonic() - started
             log = done.stdout + done.stderr
             (worker / f"{deck.name}.log").write_text(log)
             if done.returncode != 0:

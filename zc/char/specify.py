@@ -7,7 +7,6 @@ import re
 from . import grid
 
 INDEX_SLEW_NS = grid.SLEWS_NS[1]
-INDEX_LOAD_PF = grid.LOADS_PF[1]
 SPECIFY = re.compile(r"\n?[ \t]*specify\b.*?\bendspecify[ \t]*\n", re.DOTALL)
 END = re.compile(r"^[ \t]*endmodule\b", re.MULTILINE)
 
@@ -34,7 +33,17 @@ def delay_text(arc, kind, slew, load):
     return text
 
 
-def specify_lines(record, slew=INDEX_SLEW_NS, load=INDEX_LOAD_PF):
+def point_of(record):
+    # the kit's second input transition and the middle of the cell's own load index
+    loads = record.get("loads_pf")
+    if not loads:
+        raise SpecifyError(f"{record.get('cell')}: the record has no load index")
+    return INDEX_SLEW_NS, loads[len(loads) // 2]
+
+
+def specify_lines(record, slew=None, load=None):
+    if slew is None or load is None:
+        slew, load = point_of(record)
     lines = ["\tspecify",
              f"\t\t// {record['corner']['name']} tables at input transition {slew} ns and load {load} pF"]
     for output in record["outputs"]:
@@ -49,7 +58,7 @@ def specify_lines(record, slew=INDEX_SLEW_NS, load=INDEX_LOAD_PF):
     return lines
 
 
-def with_specify(model, record, slew=INDEX_SLEW_NS, load=INDEX_LOAD_PF):
+def with_specify(model, record, slew=None, load=None):
     text = SPECIFY.sub("\n", model)
     ends = list(END.finditer(text))
     if len(ends) != 1:

@@ -1,0 +1,96 @@
+# =============================================================================
+# tests/test_char_walks.py  walk and screening decks, windows and ties
+# =============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from zc.char import decks, grid
+from zc.char.cells import find_cell, read_subckt, stimuli
+from zc.char.characterise import TIE_ABSOLUTE_NS, TIE_RELATIVE, rest_faults, tied
+from zc.char.corners import Corner
+from zc.char.runs import Pool
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "extracted" / "zc_xnxo2_1.spice"
+TYP = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
+CELL = find_cell("zc_xnxo2_1")
+
+
+def built():
+    assert NETLIST.is_file(), f"{NETLIST.relative_to(ROOT)} is missing: run `make extract` first"
+    return read_subckt(NETLIST, CELL.name)[0]
+
+
+def stimulus(label):
+    return next(entry for entry in stimuli(CELL) if entry.label == label)
+
+
+# -- Breakpoints ---------------------------------------------------------------
+
+def test_marks_cover_each_ramp_evenly_and_grow_after_each_start():
+    steps = decks.walk_steps(stimulus("a_b0"), 0.001, [0.6408], decks.Window(1.0, 0.0))
+    times = [float(line.split()[1].rstrip("n")) for line in decks.marks(steps).splitlines()[2:]]
+    first = steps[0]
+    ramp = grid.full_ramp(first.slew)
+    inside = [time for time in times if first.start < time <= first.ramp_end + 1e-9]
+    assert len(inside) >= decks.MARKS_PER_RAMP
+    after = sorted(time - first.start for time in times if first.ramp_end < time < first.end)
+    assert after[-1] / after[-2] < decks.MARK_RATIO + 1e-3
+    assert max(b - a for a, b in zip(inside, inside[1:])) <= ramp / decks.MARKS_PER_RAMP + 1e-6
+
+
+# -- Screening deck ------------------------------------------------------------
+
+def test_screening_deck_measures_every_stimulus_and_no_setup_step():
+    chosen = stimuli(CELL)
+    deck = decks.screen_deck("screen", CELL, ("A", "B", "X", "XN", "VDD", "VSS"), TYP, "cell.spice", chosen,
+                             0.0966, 0.001, 1, 0)
+    delays = [meaning for meaning in deck.labels.values() if meaning[0] == "delay"]
+    assert len(delays) == sum(2 * len(entry.outputs) for entry in chosen)
+    settles = {meaning[1] for meaning in deck.labels.values() if meaning[0] == "settle"}
+    assert settles == {"X", "XN", "BN"}
+    assert ".option seed=1 reltol=0.01" in deck.text()
+
+
+# -- Settling at the window's end ----------------------------------------------
+
+def run_walk(tmp_path, window, load):
+    ports = built()
+    deck = decks.walk_deck("zc_xnxo2_1.typ_1p20V_25C.walk.a_b0.l0.0001", CELL, ports, TYP, str(NETLIST),
+                           stimulus("a_b0"), load, [grid.SLEWS_NS[0]], [0], 0, window)
+    pool = Pool(tmp_path / "char", 1)
+    try:
+        values = pool.submit(deck).result()
+    finally:
+        pool.close()
+    return [(*meaning[1:], value) for meaning, value in values.values() if meaning[0] == "rest"]
+
+
+def test_walk_still_moving_at_the_window_end_fails(tmp_path):
+    faults = rest_faults(run_walk(tmp_path, decks.Window(3.0, 0.0), 0.2), TYP.vdd)
+    assert faults and "not within 2%" in faults[0]
+
+
+def test_walk_with_a_long_window_settles(tmp_path):
+    assert rest_faults(run_walk(tmp_path, decks.Window(0.5, 40.0), 0.2), TYP.vdd) == []
+
+
+# -- Ties between side states --------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tie_just_inside_holds_in_either_order(order):
+    pair = (300e-12, 300e-12 * (1 + TIE_RELATIVE * 0.99))[::order]
+    assert tied(*pair)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tie_just_outside_breaks_in_either_order(order):
+    pair = (300e-12, 300e-12 * (1 + TIE_RELATIVE * 1.01))[::order]
+    assert not tied(*pair)
+
+
+def test_small_values_tie_within_the_absolute_bound():
+    assert tied(10e-12, 10e-12 + TIE_ABSOLUTE_NS * 0.99e-9)
+    assert not tied(10e-12, 10e-12 + TIE_ABSOLUTE_NS * 1.01e-9)
