@@ -439,3 +439,41 @@ def test_xnxo2_statements_by_pin(xnxo2_lef):
         assert "ANTENNAMODEL" not in block
     for name in ("VDD", "VSS"):
         assert "ANTENNA" not in pin_block(xnxo2_lef, name)
+
+
+# -- Antenna areas of zc_fa20c_1 -----------------------------------------------
+
+def fa20c_width(name, params):
+    number = int(name[2:])
+    if number == 0:
+        group = "_inv"
+    elif number <= 4:
+        group = ""
+    elif number <= 6:
+        group = "_sum"
+    else:
+        group = "_carry"
+    return params[("wn" if name.startswith("MN") else "wp") + group]
+
+
+@pytest.fixture(scope="module")
+def fa20c_lef(tmp_path_factory):
+    path = gds.build("zc_fa20c_1", tmp_path_factory.mktemp("fa20c"))
+    return lef.lef_text(path, "zc_fa20c_1")
+
+
+@pytest.mark.parametrize("pin, expected", [
+    ("A", {"MN1", "MP1", "MN3", "MP3", "MN7", "MP7", "MN10", "MP10"}),
+    ("B", {"MN0", "MP0", "MP2", "MN4", "MN8", "MP8", "MN11", "MP11"}),
+    ("CIN_N", {"MN5", "MP5"})])
+def test_fa20c_gate_area_is_sum_of_device_gates(fa20c_lef, pin, expected):
+    gates = cdl_gates(ROOT / "cells" / "zc_fa20c_1" / "zc_fa20c_1.cdl", pin)
+    assert gates == expected
+    _, params = pcells.VARIANTS["zc_fa20c_1"]
+    hand = sum(fa20c_width(name, params) * devices.GATE_LENGTH for name in gates)
+    assert abs(antenna(pin_block(fa20c_lef, pin))["GATE"] - hand) < 1e-4
+
+
+def test_fa20c_a_gate_area_by_hand(fa20c_lef):
+    # XOR 2 x (0.40 + 0.62), carry 2 x (0.74 + 1.12), all 0.13 um long
+    assert antenna(pin_block(fa20c_lef, "A"))["GATE"] == pytest.approx(0.7488, abs=1e-4)

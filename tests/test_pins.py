@@ -10,7 +10,7 @@ import pytest
 from zc import template as tp
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["zc_xnxo2_1"]
+CELLS = ["zc_xnxo2_1", "zc_fa20c_1", "zc_cinv_2"]
 
 
 def lef_pins(text):

@@ -4,6 +4,8 @@
 
 import klayout.db as db
 
+from zc.pcells.cinv import Cinv
+from zc.pcells.fa20c import Fa20c
 from zc.pcells.xnxo2 import XnXo2
 
 LIBRARY = "ZC"
@@ -13,6 +15,9 @@ LIBRARY = "ZC"
 
 VARIANTS = {
     "zc_xnxo2_1": ("zc_xnxo2", {"wn": 0.40, "wp": 0.62, "wn_inv": 0.74, "wp_inv": 1.12}),
+    "zc_cinv_2":  ("zc_cinv", {"wn1": 1.48, "wp1": 2.24, "wn2": 1.48, "wp2": 2.24}),
+    "zc_fa20c_1": ("zc_fa20c", {"wn": 0.40, "wp": 0.62, "wn_inv": 0.74, "wp_inv": 1.12,
+                                "wn_sum": 0.40, "wp_sum": 0.62, "wn_carry": 0.74, "wp_carry": 1.12}),
 }
 
 
@@ -22,6 +27,8 @@ class ZcLibrary(db.Library):
         super().__init__()
         self.description = "zonal-carry complemented-carry adder cells"
         self.layout().register_pcell("zc_xnxo2", XnXo2())
+        self.layout().register_pcell("zc_cinv", Cinv())
+        self.layout().register_pcell("zc_fa20c", Fa20c())
         self.register(LIBRARY)
 
 
