@@ -4,9 +4,10 @@
 # =============================================================================
 
 import argparse
+import csv
+import itertools
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,7 +16,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from zc.char import logs  # noqa: E402
 
-WINDOWS      = 13
 RAIL_MARGIN  = 0.10
 SETTLE_LIMIT = 1e-3
 
@@ -24,11 +24,15 @@ class LevelsError(Exception):
     pass
 
 
-# -- Cells and figures ---------------------------------------------------------
+# -- Benches, cells and figures ------------------------------------------------
 
 FUNCTIONS = {
-    "xor":  lambda a, b: a ^ b,
-    "xnor": lambda a, b: 1 - (a ^ b),
+    "xor":         lambda a, b: a ^ b,
+    "xnor":        lambda a, b: 1 - (a ^ b),
+    "sum":         lambda a, b, cin_n: a ^ b ^ (1 - cin_n),
+    "carry_n":     lambda a, b, cin_n: 1 - ((a & b) | ((a | b) & (1 - cin_n))),
+    "propagate":   lambda a, b, cin_n: a ^ b,
+    "propagate_n": lambda a, b, cin_n: 1 - (a ^ b),
 }
 
 
@@ -40,49 +44,67 @@ class Output:
     figure: str
 
 
-OUTPUTS = (
+@dataclass(frozen=True)
+class Bench:
+    name: str
+    inputs: tuple
+    windows: int
+    settle: str
+    outputs: tuple
+
+    @property
+    def cells(self):
+        return tuple(dict.fromkeys(output.cell for output in self.outputs))
+
+
+PASS_LEVELS = Bench("pass_levels", ("a", "b"), 13, "settle_max", (
     Output("xnxo2", "x",  "xor",  "x"),
     Output("xnxo2", "xn", "xnor", "xn"),
     Output("xor2",  "x",  "xor",  "xor2"),
     Output("xnor2", "y",  "xnor", "xnor2"),
-)
-CELLS = tuple(dict.fromkeys(output.cell for output in OUTPUTS))
+))
 
-# Every ordered pair of distinct AB vectors
-PAIRS = {(first, second) for first in range(4) for second in range(4) if first != second}
+ADDER_LEVELS = Bench("adder_levels", ("a", "b", "cin_n"), 57, "fa20c_settle_max", (
+    Output("fa20c", "s",      "sum",         "fa20c_s"),
+    Output("fa20c", "cout_n", "carry_n",     "fa20c_cout_n"),
+    Output("fa20c", "x",      "propagate",   "fa20c_x"),
+    Output("fa20c", "xn",     "propagate_n", "fa20c_xn"),
+))
+
+BENCHES = {bench.name: bench for bench in (PASS_LEVELS, ADDER_LEVELS)}
 
 
 def measure_name(cell, pin, point, window):
     return f"{cell}_{pin}_{point}{window:02d}"
 
 
-def expected_measures():
+def expected_measures(bench=PASS_LEVELS):
     names = set()
-    for window in range(WINDOWS):
-        for cell in CELLS:
-            names.add(measure_name(cell, "a", "end", window))
-            names.add(measure_name(cell, "b", "end", window))
-        for output in OUTPUTS:
+    for window in range(bench.windows):
+        for cell in bench.cells:
+            names.update(measure_name(cell, pin, "end", window) for pin in bench.inputs)
+        for output in bench.outputs:
             names.add(measure_name(output.cell, output.pin, "end", window))
             names.add(measure_name(output.cell, output.pin, "mid", window))
     return names
 
 
-def figure_names():
+def figure_names(bench=PASS_LEVELS):
     names = []
-    for output in OUTPUTS:
+    for output in bench.outputs:
         names += [f"{output.figure}_high_min", f"{output.figure}_low_max"]
-    return names + ["settle_max"]
+    return names + [bench.settle]
 
 
 # -- ngspice output ------------------------------------------------------------
 
-OWN_NAME = r"(?:" + "|".join(CELLS) + r")_[a-z]+_(?:end|mid)\d+"
+def own_name(bench):
+    return r"(?:" + "|".join(bench.cells) + r")_[a-z_]+_(?:end|mid)\d+"
 
 
-def parse_measures(text, source="run.log"):
+def parse_measures(text, source="run.log", bench=PASS_LEVELS):
     try:
-        return logs.parse_log(text, expected_measures(), source, label=OWN_NAME)
+        return logs.parse_log(text, expected_measures(bench), source, label=own_name(bench))
     except logs.LogError as error:
         raise LevelsError(str(error)) from None
 
@@ -97,18 +119,23 @@ def logic_level(value, vdd, what):
     raise LevelsError(f"{what} is {value:.4f} V, not within {RAIL_MARGIN:.0%} of a rail")
 
 
-def vectors_of(values, cell, vdd):
-    vectors = []
-    for window in range(WINDOWS):
-        a = logic_level(values[measure_name(cell, "a", "end", window)], vdd, f"{cell} A in window {window}")
-        b = logic_level(values[measure_name(cell, "b", "end", window)], vdd, f"{cell} B in window {window}")
-        vectors.append((a, b))
+def bits(vector):
+    return "".join(str(bit) for bit in vector)
 
-    taken = {(2 * first[0] + first[1], 2 * second[0] + second[1])
-             for first, second in zip(vectors, vectors[1:]) if first != second}
-    missed = sorted(PAIRS - taken)
+
+def vectors_of(values, cell, vdd, bench=PASS_LEVELS):
+    vectors = []
+    for window in range(bench.windows):
+        vectors.append(tuple(logic_level(values[measure_name(cell, pin, "end", window)], vdd,
+                                         f"{cell} {pin.upper()} in window {window}")
+                             for pin in bench.inputs))
+
+    every = list(itertools.product((0, 1), repeat=len(bench.inputs)))
+    pairs = {(first, second) for first in every for second in every if first != second}
+    taken = {(first, second) for first, second in zip(vectors, vectors[1:]) if first != second}
+    missed = sorted(pairs - taken)
     if missed:
-        raise LevelsError(f"{cell}: the walk never goes from vector {missed[0][0]:02b} to {missed[0][1]:02b}")
+        raise LevelsError(f"{cell}: the walk never goes from vector {bits(missed[0][0])} to {bits(missed[0][1])}")
     return vectors
 
 
@@ -126,44 +153,113 @@ def highest_low(readings):
     return max(lows)
 
 
-def largest_change(values):
+def largest_change(values, bench=PASS_LEVELS):
     changes = []
-    for output in OUTPUTS:
-        for window in range(WINDOWS):
+    for output in bench.outputs:
+        for window in range(bench.windows):
             end = values[measure_name(output.cell, output.pin, "end", window)]
             mid = values[measure_name(output.cell, output.pin, "mid", window)]
             changes.append((abs(end - mid), output, window))
     return max(changes, key=lambda change: change[0])
 
 
-def figures(values, vdd):
+def figures(values, vdd, bench=PASS_LEVELS):
     if not (math.isfinite(vdd) and vdd > 0):
         raise LevelsError(f"supply {vdd} is not a positive voltage")
 
-    change, output, window = largest_change(values)
+    change, output, window = largest_change(values, bench)
     if change > SETTLE_LIMIT:
         raise LevelsError(f"{output.cell} {output.pin.upper()} moved {change * 1e3:.3f} mV over the last half of "
                           f"window {window}, past {SETTLE_LIMIT * 1e3:g} mV: not settled")
 
-    vectors = {cell: vectors_of(values, cell, vdd) for cell in CELLS}
+    vectors = {cell: vectors_of(values, cell, vdd, bench) for cell in bench.cells}
     result = {}
-    for output in OUTPUTS:
+    for output in bench.outputs:
         function = FUNCTIONS[output.function]
         readings = [(function(*vector), values[measure_name(output.cell, output.pin, "end", window)])
                     for window, vector in enumerate(vectors[output.cell])]
         result[f"{output.figure}_high_min"] = lowest_high(readings)
         result[f"{output.figure}_low_max"] = highest_low(readings)
-    result["settle_max"] = change
+    result[bench.settle] = change
     return result
+
+
+# -- Joined values -------------------------------------------------------------
+
+# signoff sim writes one spec/values.csv for each bench, and the datasheet
+# reads a single file, so the parts are joined under their common header.
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+
+def read_part(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LevelsError(f"cannot read {path}: {error}") from None
+
+    rows = list(csv.reader(text.splitlines()))
+    if not rows or rows[0] != VALUES_HEADER:
+        found = ",".join(rows[0]) if rows else "nothing"
+        raise LevelsError(f"{path}: header is {found}, not {','.join(VALUES_HEADER)}")
+    if len(rows) == 1:
+        raise LevelsError(f"{path} holds no rows")
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != len(VALUES_HEADER):
+            raise LevelsError(f"{path}: line {number} has {len(row)} fields, not {len(VALUES_HEADER)}")
+        try:
+            value = float(row[2])
+        except ValueError:
+            raise LevelsError(f"{path}: line {number}: {row[0]} has no number: {row[2]}") from None
+        if not math.isfinite(value):
+            raise LevelsError(f"{path}: line {number}: {row[0]} is not finite: {row[2]}")
+    return rows[1:]
+
+
+def join_values(parts, out):
+    joined = []
+    seen = {}
+    for part in parts:
+        for row in read_part(part):
+            key = (row[0], row[1])
+            if key in seen:
+                raise LevelsError(f"{part}: {row[0]} at {row[1]} is also in {seen[key]}")
+            seen[key] = part
+            joined.append(row)
+
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with out.open("w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(VALUES_HEADER)
+        writer.writerows(joined)
+    return len(joined)
 
 
 # -- Main ----------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Pass-node levels from the run.log of benches/pass_levels.sp.")
+    parser = argparse.ArgumentParser(description="Pass-node levels from the run.log of a levels bench, "
+                                                 "or the join of the benches' values.")
+    parser.add_argument("--bench", choices=sorted(BENCHES), default=PASS_LEVELS.name,
+                        help="bench whose run.log is read (default: pass_levels)")
     parser.add_argument("--log", help="ngspice output (default: run.log in $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
+    parser.add_argument("--join", nargs="+", metavar="VALUES",
+                        help="spec/values.csv of each bench, written as one file to --out")
+    parser.add_argument("--out", help="joined values file")
     arguments = parser.parse_args(argv)
+    bench = BENCHES[arguments.bench]
+
+    if arguments.join or arguments.out:
+        try:
+            if not (arguments.join and arguments.out):
+                raise LevelsError("--join and --out go together")
+            join_values(arguments.join, arguments.out)
+        except LevelsError as error:
+            print(f"pass_levels: FAILED: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     try:
         if arguments.log:
@@ -188,12 +284,12 @@ def main(argv=None):
         except OSError as error:
             raise LevelsError(f"cannot read {log}: {error}") from error
 
-        result = figures(parse_measures(text, str(log)), vdd)
+        result = figures(parse_measures(text, str(log), bench), vdd, bench)
     except LevelsError as error:
-        print(f"pass_levels: FAILED: {error}", file=sys.stderr)
+        print(f"{bench.name}: FAILED: {error}", file=sys.stderr)
         return 1
 
-    for name in figure_names():
+    for name in figure_names(bench):
         print(f"{name} = {result[name]:.6e}")
     return 0
 

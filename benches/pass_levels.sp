@@ -263,4 +263,9 @@ cxnor2_y xnor2_y 0 2f
 .meas tran xnor2_y_end12     find v(xnor2_y) at={13*hold-10p}
 .meas tran xnor2_y_mid12     find v(xnor2_y) at={13*hold-hold/2}
 
+* One thread a run
+.control
+set num_threads=1
+.endc
+
 .end

@@ -140,7 +140,9 @@ a sum stage of 0.40/0.62 um with its S pass devices gated by the carry node.
      - The chain bench loads every S with the Liberty max_capacitance of S, which is set to cover
        the routed S net and the flip-flop D pin, and the chain gap row and the clock use that
        loaded run.
-     - Not built yet (build step 4). The rule stands in the pending row of zc_fa2c_1.
+     - The whole-path study loads every S with 3 fF of net and a real D pin
+       (``benches/carry_path/study.py``, doc/carry_path.rst, section 2.1). The extracted chain
+       bench is not built yet (build step 3), and its rule stands in the pending row of zc_cinv_2.
    * - S2
      - The critical path holds two pass-gate segments, and the bench covers only the second. The
        first (sg13g2_nand2_2 and seven bits) takes 0.95 to 1.00 ns unloaded and 1.40 to 1.48 ns
@@ -148,7 +150,10 @@ a sum stage of 0.40/0.62 um with its S pass devices gated by the carry node.
      - high
      - The clock is the larger of OpenSTA's whole carry path from flip-flop to flip-flop and a
        slow-corner simulation of that routed path with bits 1 to 15 propagating.
-     - Not built yet (build step 5). The rule stands in the pending row of acc16.
+     - The whole-path study times the carry from the launching flip-flop's clock to the
+       capturing flip-flops over every launching bit (``study.py NAME --screen`` and
+       ``--from-screen``, doc/carry_path.rst, section 3.3). The routed path is not built yet
+       (build step 5), and its rule stands in the pending row of acc16.
    * - S3
      - The characterisation of four cells, let alone nine, does not fit the CI budget. zc_xnxo2_1
        alone takes 245 s on 2 workers, and the projection for the first four cells is about
@@ -156,8 +161,9 @@ a sum stage of 0.40/0.62 um with its S pass devices gated by the carry node.
      - high
      - Each transient walks every input transition of one load, rising and falling. Further
        levers are listed in the report on characterisation time.
-     - Still open. doc/characterisation_time.rst gives the measurement and the projection, and
-       the pending rows of zc_fa20c_1 and zc_fa2c_1 list the miss.
+     - Still open. The characterisation stage of .ci/run measures the time of every cell, and
+       doc/characterisation_time.rst gives it with the projection for the first four cells. The
+       miss stands in the pending list with its figures.
 
 3 Review of the changes
 -----------------------
@@ -186,8 +192,10 @@ that was shown with a failing case.
        the bench and for Liberty alike. The transition rule only bounds it, taken over the input
        transitions below the largest, so the result no longer hinges on the few ps by which a
        pass output exceeds 2.5074 ns at the largest input transition.
-     - zc/char takes the rule over the smaller input transitions now. The S load stands in the
-       pending row of zc_fa20c_1 (build step 2).
+     - zc/char takes the rule over the smaller input transitions now. The whole-path study
+       states the S load once (3 fF of net and the D pin of sg13g2_dfrbpq_1, doc/carry_path.rst,
+       section 2.1), and zc_fa20c_1's Liberty takes it as the max_capacitance of S (build step 2,
+       second half).
    * - F2
      - The pass-gate chain is slowest cold. The whole path with bits 1 to 15 propagating and
        5 fF on every S takes 4.73 ns rising at ss, 1.08 V and 125 C, and 5.39 ns at -40 C, while a
@@ -195,14 +203,18 @@ that was shown with a failing case.
      - high
      - The chain bench and the whole-path simulation also run at ss, 1.08 V and -40 C, and the
        clock takes the worst corner.
-     - Not built yet (build step 5). The rule stands in the pending row of acc16.
+     - The whole-path study runs every candidate and the kit-only mapping at 125 C and -40 C
+       (``study.py NAME``, doc/carry_path.rst, sections 3 and 4). The routed path is not built yet
+       (build step 5), and its rule stands in the pending row of acc16.
    * - F3
      - S15 arrives with a transition of 2.49 to 2.52 ns, where the flip-flop's setup is 0.39 to
        0.83 ns. A clock taken from clock-to-D arrival comes out 10 to 15% short.
      - medium
      - The simulated figure is the shortest period at which the capturing flip-flop stores the
        right sum.
-     - Not built yet (build step 5). The rule stands in the pending row of acc16.
+     - The whole-path study searches that period on a 5 ps grid with real flip-flops at launch
+       and capture (doc/carry_path.rst, section 2.3; tests/test_carry_path.py holds the search to
+       a case one step short). The routed path is not built yet (build step 5).
    * - F4
      - With S loaded, the zc carry path from clock to S15 takes 4.10 to 4.73 ns at slow, against
        3.17 ns from clock to D for the same accumulator mapped onto kit cells only. A repeater
@@ -211,8 +223,10 @@ that was shown with a failing case.
      - A whole-path schematic is timed against the kit-only mapping before the full adder's
        layout, starting from a repeater every 4 bits and an isolated S. If the zc variant still
        loses, the comparison is listed as a miss.
-     - Not built yet (build steps 2 and 5). The rule stands in the pending rows of zc_fa20c_1 and
-       acc16.
+     - The whole-path study (doc/carry_path.rst): only quad_strong_pairs beats the kit-only
+       mapping, at 0.94 of its period over every launching bit (2.210 against 2.340 ns at -40 C).
+       The margin is a schematic estimate, so the routed comparison (build step 5) stands in the
+       pending row of acc16.
    * - F5
      - The characterisation measured in S3 leaves CI at about 333 minutes against 60. ngspice
        starts in 0.19 s and seven loads in one deck save only 15%, so the number of runs must
@@ -220,7 +234,9 @@ that was shown with a failing case.
      - high
      - Pick each arc's side state from the delay matrices or from one short screening run, and
        measure again on the two-bit slice.
-     - Still open, with S3.
+     - Still open, with S3. The screening decks now walk every stimulus of a cell in one
+       transient a point (tests/test_char_walks.py), and the cost of a point is recorded for
+       every corner in the characteriser's records.
    * - F6
      - The D pin of sg13g2_dfrbpq_1 is 1.345 fF in the kit's slow Liberty, not 2.3 fF, which is
        the clock pin's fall capacitance.
@@ -305,16 +321,19 @@ specification and the changed plan alone and showed five faults, each now fixed 
      - Side states that differ only in inputs outside the arc's path are screened as one group,
        and the tie is confirmed once. zc_fa20c_1's measured time sets the slice's index before
        it is drawn.
-     - The characteriser's rebuild on walks (build step 2, second half) and the slice (build
-       step 4).
+     - zc/char groups side states by the inputs that the output reads and confirms each tie at
+       one point (tests/test_char_cells.py, test_states_outside_the_path_form_one_group, and
+       tests/test_char_walks.py, the tie tests). zc_fa20c_1 has no such group, so the slice
+       (build step 4) is the first cell to use it.
    * - C2
      - The chain is slower at ss, 1.08 V and -40 C than at 125 C, while Liberty, the flow and the
        kit comparison are hot. A clock from the hot figure would miss by about 0.2 ns.
      - high
      - The chain bench and the routed path are simulated at -40 C too, the clock takes the
        largest, and the kit side at -40 C is simulated from the kit's SPICE cells.
-     - The whole-path study (build step 2), the chain bench (build step 3) and the accumulator
-       (build step 5).
+     - The whole-path study simulates the kit-only mapping at -40 C from the kit's SPICE cells
+       (``study.py kit``, doc/carry_path.rst, section 4.3). The chain bench (build step 3) and the
+       accumulator (build step 5) follow.
    * - C3
      - A window of 0.15 ns + 45 ns/pF x load ends 195 ps after a fast ramp at 1 fF, while an arc
        of the slice through the XOR module and two pass stages reaches 80% later at slow.
@@ -322,15 +341,18 @@ specification and the changed plan alone and showed five faults, each now fixed 
      - The window is set per cell and corner, a point fails unless every output and pass node is
        within 2% of its rail at the window's end, and the 1% check against a 1 ps reference is
        repeated on the slice at slow.
-     - The characteriser's rebuild on walks (build step 2, second half) and the slice (build
-       step 4).
+     - zc/char fits the window to every screened settle time for each cell and corner, and
+       fails a point whose output or listed node ends its window off its rail
+       (tests/test_char_walks.py, test_walk_still_moving_at_the_window_end_fails). The check
+       against a 1 ps reference is benches/walk_accuracy.py, run on zc_xnxo2_1 at typ; the slice
+       at slow follows with it (build step 4).
    * - C4
      - The release column of the budget summed to exactly 60 minutes and left out the third
        accumulator flow.
      - medium
      - The flows row holds three variants, characterisation is held to 15 minutes, and the total
        is 54 minutes.
-     - .ci/run's stage times at the release.
+     - .ci/run's stage times. The release column is checked at the release.
    * - C5
      - yosys-abc exits 0 on a missing file and on a template it cannot find, and refuses a
        library of fewer than three cell classes, so neither its exit status nor a read of our
@@ -339,3 +361,76 @@ specification and the changed plan alone and showed five faults, each now fixed 
      - Each file is read with the kit's of the same corner, the library is printed, and every zc
        cell must be listed with no "cannot" or "failed" line.
      - tests/test_abc_read.py (this repair).
+
+6 Review of the carry-path choice
+---------------------------------
+
+The whole-path study (doc/carry_path.rst) chose a chain of two-bit slices with a bypass gate over
+each four bits, a drive-4 and drive-8 repeater in front of each group, and doubled series pairs in
+the bit. Since that changes the plan in the repeater, the cells and the map, one fresh reviewer
+read the specification, the plan and the proposed change alone, and ran the study's own bench with
+one added case type. The runs were schematic estimates at ss and 1.08 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Every case of the study launches with a carry-in of 0. With a carry-in of 1 and A of bit 3
+       falling (pkill3: din 0xFFF7, acc 0x000F to 0x0007), bit 3's series pMOS pair fights the
+       drive-8 repeater through both bypass gates until the group enable falls, and the chosen
+       chain takes 2.395 ns at -40 C. The kit mapping over all 62 cases takes 2.355 ns (pprop6),
+       so the chain is 1.02 of the kit, not 0.94.
+     - high
+     - Every carry-in-1 case enters the study for every candidate and the kit at both corners,
+       and the choice is made again. If nothing beats the kit, the comparison is a listed miss.
+     - The study's second round (doc/carry_path.rst) and the miss row of signoff/pending.
+   * - D2
+     - A net driven by both the upper slice's COUT_N and the group gate's output stops ORFS
+       synthesis: Yosys's ``check -assert`` reports multiple conflicting drivers, and zc/char has
+       no three-state support.
+     - high
+     - The group's COUT_N keeps one driver, either the group gate drawn inside one four-bit cell
+       or an upper-slice variant, or a kit mux2 selecting by the group enable.
+     - The slice (build step 4). The rule stands in the pending row of zc_fa2c_1.
+   * - D3
+     - With the new map the architecture's 8-bit chain bench (zc_cinv_2 and four slices, every bit
+       propagating) is a circuit the accumulator never builds, and with every bypass on it times
+       the gates rather than the ripple that sets the period.
+     - medium
+     - The bench times the segment that is built (repeater, the group, the next repeater) from
+       extracted cells, at bit 0 and at the group's first bits with both carry-in values, and the
+       routed-path simulation uses the same cases.
+     - The chain bench (build step 3) on zc_fa20c_1 bits, and its group form with the slice
+       (build step 4).
+   * - D4
+     - The drive-4 and drive-8 repeater is device for device sg13g2_inv_4 and sg13g2_inv_8, and
+       neither the dropped 8-bit spacing of zc_cinv_2 nor the cells beyond the specification's four
+       stand in the pending list.
+     - medium
+     - Mid-chain repeaters are mapped to the kit's inv_4 and inv_8, kept by dont_touch, and the
+       departures from the specification stand in pending rows.
+     - The pending rows of zc_cinv_2 and acc16.
+   * - D5
+     - The budget of architecture section 10 is not recomputed. A slice of 56 transistors and 17
+       arcs needs about 2,310 worker-seconds of screening alone, 19 minutes on 2 workers against
+       10 for the whole stage.
+     - medium
+     - The stage is budgeted again on the real cell list before the slice is drawn, and the miss
+       stays listed.
+     - doc/characterisation_time.rst and the pending rows of zc_fa2c_1 (design review S3, F5).
+   * - D6
+     - The study simulated the four-bit group as one subcircuit, so the mid carry and the two
+       slice enables carried 0.5 fF instead of the 1 fF of a net between cells (+7 to +9 ps).
+     - low
+     - Nets between cells carry the study's inter-cell estimate.
+     - The study's second round (doc/carry_path.rst).
+
+The change is therefore taken in part. The doubled series pairs of zc_fa20c_1 stand, since the
+bit is drawn at the study's sizes. The slice, the group gate, the repeaters and the map wait for
+the second round of the study and for the slice step, with the fixes above as their rules.

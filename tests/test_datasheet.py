@@ -109,3 +109,18 @@ def test_pin_without_loaded_charge_fails():
     del data[ds.CORNERS[0]]["inputs"][0]["loaded"]
     with pytest.raises(ds.DatasheetError):
         ds.pass_inputs(data)
+
+
+def test_function_table_of_the_adder_follows_the_paper():
+    # Table 1 of the paper: A B CIN' -> SUM COUT'
+    data = {"inputs": [{"name": "A"}, {"name": "B"}, {"name": "CIN_N"}],
+            "outputs": [{"name": "S", "function": "!(A^B^CIN_N)"},
+                        {"name": "COUT_N", "function": "!((A&B)|((A^B)&!CIN_N))"}]}
+    _, rows = ds.function_rows(data)
+    assert [row[3:] for row in rows] == [[1, 1], [0, 1], [0, 0], [1, 1], [0, 0], [1, 1], [1, 0], [0, 0]]
+
+
+def test_garbled_function_fails():
+    data = {"inputs": [{"name": "A"}], "outputs": [{"name": "Y", "function": "!(A^^)"}]}
+    with pytest.raises(ds.DatasheetError):
+        ds.function_rows(data)

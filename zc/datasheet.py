@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 from zc import template as tp
+from zc.char.cells import CellError, evaluate
 from zc.char.specify import SpecifyError, point_of
 
 # -- Where figures come from ---------------------------------------------------
@@ -22,14 +23,30 @@ LEVEL_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 
 TITLES = {
     "zc_xnxo2_1": "dual-output XOR/XNOR",
+    "zc_fa20c_1": "full adder with complemented carry",
+    "zc_cinv_2": "carry inverter and repeater",
 }
 
+# The kit has no full adder, so its peers are one mapping onto kit cells.
+# S is XNOR(A ^ B, CIN_N) on xor2 and xnor2, and COUT_N is
+# !(A & B | (A ^ B) & CIN) on a22oi, with CIN from the inverter.
 KIT_PEERS = {
     "zc_xnxo2_1": ("sg13g2_xor2_1", "sg13g2_xnor2_1"),
+    "zc_fa20c_1": ("sg13g2_xor2_1", "sg13g2_xnor2_1", "sg13g2_a22oi_1", "sg13g2_inv_1"),
+    "zc_cinv_2": ("sg13g2_inv_2", "sg13g2_inv_2"),
+}
+
+# Benches whose rows fill a cell's levels table
+LEVEL_BENCHES = {
+    "zc_xnxo2_1": ("pass_levels",),
+    "zc_fa20c_1": ("adder_levels", "pass_levels"),
 }
 
 LEVEL_NODES = {
     "zc_xnxo2_1": (("X of zc_xnxo2_1", "x"), ("XN of zc_xnxo2_1", "xn"),
+                   ("X of sg13g2_xor2_1", "xor2"), ("Y of sg13g2_xnor2_1", "xnor2")),
+    "zc_fa20c_1": (("S of zc_fa20c_1", "fa20c_s"), ("COUT_N of zc_fa20c_1", "fa20c_cout_n"),
+                   ("X of zc_fa20c_1", "fa20c_x"), ("XN of zc_fa20c_1", "fa20c_xn"),
                    ("X of sg13g2_xor2_1", "xor2"), ("Y of sg13g2_xnor2_1", "xnor2")),
 }
 
@@ -54,7 +71,7 @@ def load_levels(path=LEVELS_CSV):
     """{(corner, figure): value} from signoff's spec/values.csv."""
     path = Path(path)
     if not path.is_file():
-        raise DatasheetError(f"{path} missing: run the pass_levels bench first")
+        raise DatasheetError(f"{path} missing: make build/levels/values.csv writes it")
     values = {}
     with path.open() as handle:
         rows = list(csv.DictReader(handle))
@@ -124,15 +141,12 @@ def function_rows(data):
         scope = dict(zip(inputs, values))
         row = list(values)
         for output in data["outputs"]:
-            row.append(int(evaluate(output["function"], scope)))
+            try:
+                row.append(evaluate(output["function"], scope))
+            except CellError as error:
+                raise DatasheetError(str(error)) from None
         rows.append(row)
     return inputs + outputs, rows
-
-
-def evaluate(function, scope):
-    expression = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    expression = expression.replace("^", " != ")
-    return bool(eval(expression, {"__builtins__": {}}, {k: bool(v) for k, v in scope.items()}))
 
 
 def pass_inputs(chars):
@@ -254,7 +268,8 @@ def page(cell, chars, levels, cdl):
     rows = [[f"sections 3 to 5, {corner}", f"`{command}` on {chars[corner]['netlist']}"]
             for corner, command in runs.items()]
     if nodes:
-        rows.append(["section 6", "`signoff sim signoff/zc.toml pass_levels` on the extracted netlists"])
+        commands = " and ".join(f"`signoff sim signoff/zc.toml {bench}`" for bench in LEVEL_BENCHES[cell])
+        rows.append(["section 6", f"{commands} on the extracted netlists"])
     out += [table(["figures", "run"], rows), ""]
     return "\n".join(out)
 
@@ -266,7 +281,8 @@ def write(cell, out_dir, char_dir=CHAR_DIR, levels_csv=LEVELS_CSV):
     text = page(cell, chars, levels, cdl)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    path = out_dir / f"{cell}.md"
+    path = out_dir / cell / "README.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
 

@@ -78,7 +78,9 @@ def main(argv=None):
                                   f"{CAPACITANCE_FACTOR} of each")
                     write(RUNS / f"{cell.name}.{name}.json", json.dumps(record, indent=1) + "\n")
                 counts = ", ".join(f"{name} {result.runs}" for name, result in characteriser.results.items())
-                print(f"{cell.name}: {total} runs ({counts}) in {wall:.1f} s on {options.workers} workers")
+                busy = ", ".join(f"{name} {result.run_seconds:.0f}" for name, result in characteriser.results.items())
+                print(f"{cell.name}: {total} runs ({counts}) in {wall:.1f} s on {options.workers} workers; "
+                      f"ngspice seconds by corner: {busy}")
         finally:
             pool.close()
 

@@ -66,6 +66,7 @@ class CornerResult:
     window: object = None
     table_points: int = 0
     table_seconds: float = 0.0
+    run_seconds: float = 0.0
     energy_points: dict = field(default_factory=dict)
     simulated: set = field(default_factory=set)
     pin_charges: dict = field(default_factory=dict)
@@ -165,6 +166,7 @@ class Characteriser:
         for result, deck, future in jobs:
             values = future.result()
             result.runs += 1
+            result.run_seconds += deck.seconds
             if deck.kind == "walk":
                 result.table_points += deck.points
                 result.table_seconds += deck.seconds
@@ -666,6 +668,7 @@ class Characteriser:
             "table_points": result.table_points,
             "table_seconds": round(result.table_seconds, 2),
             "seconds_per_point": round(result.table_seconds / result.table_points, 4) if result.table_points else None,
+            "run_seconds": round(result.run_seconds, 1),
             "runs": result.runs,
         }
 

@@ -1,0 +1,11 @@
+* =============================================================================
+* cells/zc_cinv_2/zc_cinv_2.cdl  carry inverter and repeater, drive 2
+* =============================================================================
+
+.SUBCKT zc_cinv_2 CIN_N COUT COUT_N VDD VSS
+*.PININFO CIN_N:I COUT:O COUT_N:O VDD:B VSS:B
+MN0 COUT CIN_N VSS VSS sg13_lv_nmos m=1 w=1.48u l=130.00n ng=2
+MP0 COUT CIN_N VDD VDD sg13_lv_pmos m=1 w=2.24u l=130.00n ng=2
+MN1 COUT_N COUT VSS VSS sg13_lv_nmos m=1 w=1.48u l=130.00n ng=2
+MP1 COUT_N COUT VDD VDD sg13_lv_pmos m=1 w=2.24u l=130.00n ng=2
+.ENDS

@@ -31,32 +31,32 @@ Input capacitance is charge over swing, and an output driven only through pass d
 
 | pin | direction | C typ (fF) | C slow (fF) | max C (fF) |
 |---|---|---|---|---|
-| A | input | 7.29 | 7.34 |  |
-| B | input | 9.21 | 9.04 |  |
+| A | input | 7.30 | 7.34 |  |
+| B | input | 9.22 | 9.04 |  |
 | X | output |  |  | 177 |
-| XN | output |  |  | 143 |
+| XN | output |  |  | 142 |
 
 An output follows each input below through a pass device, so the input's driver also charges that output's load. With 23.4 fF on every output, the driver carries the charge below, given as charge over swing on the worst edge and side state.
 
 | pin | output load (fF) | Liberty C typ (fF) | driver sees typ (fF) | driver sees slow (fF) | worst state and edge |
 |---|---|---|---|---|---|
-| A | 23.4 | 7.29 | 28.13 | 28.09 | b1 f |
-| B | 23.4 | 9.21 | 32.83 | 32.71 | a0 r |
+| A | 23.4 | 7.30 | 28.12 | 28.09 | b1 f |
+| B | 23.4 | 9.22 | 32.84 | 32.72 | a0 r |
 
 ## 4 Delay and energy
 
-Each arc is quoted at an input transition of 0.0966 ns and a load of 23.4 fF. Liberty holds the largest delay and, apart from it, the largest transition over the side states kept in screening, so the two can come from different states. Energy is the internal energy of one output edge, drawn from the supplies less leakage, averaged over the kept states. A pass output takes its charge from the input driver, so such an edge can read slightly below zero.
+Each arc is quoted at an input transition of 0.0966 ns and a load of 14.10 fF, the middle of the cell's own load index. Liberty holds the largest delay and, apart from it, the largest transition over the side states kept in screening, so the two can come from different states. Energy is the internal energy of one output edge, drawn from the supplies less leakage, averaged over the kept states. A pass output takes its charge from the input driver, so such an edge can read slightly below zero.
 
 | arc | output | delay typ (ps) | delay slow (ps) | transition typ (ps) | transition slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to X | rise | 172.4 | 248.8 | 190.0 | 276.9 | -0.27 | -0.10 |
-| A to X | fall | 198.4 | 307.6 | 202.4 | 338.8 | 1.28 | 1.04 |
-| B to X | rise | 177.1 | 250.8 | 178.4 | 277.0 | 3.04 | 2.32 |
-| B to X | fall | 214.4 | 335.8 | 206.0 | 338.8 | 2.58 | 2.11 |
-| A to XN | rise | 247.1 | 369.7 | 281.9 | 438.4 | 1.28 | 1.04 |
-| A to XN | fall | 155.4 | 234.2 | 153.1 | 242.7 | -0.27 | -0.10 |
-| B to XN | rise | 271.9 | 410.0 | 281.8 | 438.3 | 2.58 | 2.11 |
-| B to XN | fall | 158.2 | 233.5 | 144.3 | 243.0 | 3.04 | 2.32 |
+| A to X | rise | 126.2 | 176.5 | 149.4 | 188.1 | -0.41 | -0.27 |
+| A to X | fall | 142.7 | 213.9 | 152.6 | 215.5 | 1.25 | 1.01 |
+| B to X | rise | 132.1 | 180.2 | 112.5 | 174.7 | 2.58 | 1.99 |
+| B to X | fall | 158.8 | 242.3 | 163.4 | 234.4 | 2.53 | 2.07 |
+| A to XN | rise | 173.1 | 253.2 | 178.5 | 277.8 | 1.25 | 1.01 |
+| A to XN | fall | 116.2 | 167.8 | 123.6 | 163.1 | -0.41 | -0.27 |
+| B to XN | rise | 197.9 | 293.6 | 179.0 | 277.8 | 2.53 | 2.07 |
+| B to XN | fall | 120.1 | 168.9 | 91.6 | 154.2 | 2.58 | 1.99 |
 
 ## 5 Leakage
 
@@ -85,6 +85,6 @@ Every figure above comes from one of these runs.
 
 | figures | run |
 |---|---|
-| sections 3 to 5, typ_1p20V_25C | `python3 -m zc.char zc_xnxo2_1 --workers 2` on build/extracted/zc_xnxo2_1.spice |
-| sections 3 to 5, slow_1p08V_125C | `python3 -m zc.char zc_xnxo2_1 --workers 2` on build/extracted/zc_xnxo2_1.spice |
+| sections 3 to 5, typ_1p20V_25C | `python3 -m zc.char zc_xnxo2_1 zc_cinv_2 zc_fa20c_1 --workers 2` on build/extracted/zc_xnxo2_1.spice |
+| sections 3 to 5, slow_1p08V_125C | `python3 -m zc.char zc_xnxo2_1 zc_cinv_2 zc_fa20c_1 --workers 2` on build/extracted/zc_xnxo2_1.spice |
 | section 6 | `signoff sim signoff/zc.toml pass_levels` on the extracted netlists |
