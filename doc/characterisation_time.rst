@@ -5,108 +5,266 @@
 Characterisation time
 =====================
 
-1 Measured cost
+1 Method
+--------
+
+zc/char characterises a cell on walks. One transient holds one input, one side state and one
+load, and walks every input transition, rising and falling, so one run fills a row of a table for
+both edges. A screening deck for each grid point walks every input in every side state, and side
+states that differ only in inputs outside an arc's path are screened as one group (design review
+C1). Every side state within 5% of the worst on delay or on transition is kept, the two judged
+apart (H1). The window after each ramp is fitted to the screening runs of each cell and corner
+(C3). Each cell gets its own load index, and loads are added where a table bends.
+
+2 Measured time
 ---------------
 
-zc_xnxo2_1 was characterised at its three corners by ``python3 -m zc.char zc_xnxo2_1 --workers 2``
-on build/extracted/zc_xnxo2_1.spice. Each transient holds one stimulus and one load and walks
-every input transition, rising and falling, so one run fills a row of a table for both edges. Side
-states are kept on delay and on transition apart (design review H1), and every input's charge is
-taken at 1 fF and again at 23.4 fF (H4). The runs of one corner divide as follows.
+The three drawn cells were characterised at their three corners by ``python3 -m zc.char
+zc_xnxo2_1 zc_cinv_2 zc_fa20c_1 --workers 2``, the command of ``make lib`` with WORKERS=2, on a
+machine of 8 cores that ran one other job of 2 ngspice workers at the same time. The corners of a
+cell run side by side on the same pool, so the wall time is given per cell and the ngspice time
+per corner. The ngspice seconds of a cell, halved, come within 2% of its wall time.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12
-
-   * - Runs of one corner
-     - Count
-   * - side-state screening at five grid points
-     - 12
-   * - leakage
-     - 1
-   * - pin charge at 1 fF and at 23.4 fF
-     - 8
-   * - full tables and loads added where a table bends
-     - 80
-   * - max_capacitance search (slow corner only)
-     - 20
-
-The typ and fast corners take 101 runs each and the slow corner 121, 323 in all. The table below
-gives the wall time of the whole command on 2 workers, before and after the repair of the first
-cell's review.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 50 14 14
-
-   * - Run
-     - Runs
-     - Wall time (s)
-   * - characterisation stage of ``make test`` before the repair
-     - 289
-     - 245
-   * - ``make all`` before the repair, on the machine of the repair
-     - 289
-     - 314
-   * - the command above after the repair, on the same machine
-     - 323
-     - 319
-
-The machine was shared with other runs during all of them, so these are upper figures.
-
-2 Projection for the first four cells
--------------------------------------
-
-Section 10 of the architecture budgets 12 minutes for characterising the first four cells at three
-corners on 2 cores. The projection scales zc_xnxo2_1's run time by the number of side states, as
-the screening and the full tables both follow them, and by the transistor count, as one transient
-of a larger cell takes longer. The side states of the two-bit slice are the 132 over 13 arcs named
-in the second review of the plan. The other counts follow from the cells' functions.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 14 12 14 16
+   :widths: 14 18 8 14 14
 
    * - Cell
-     - Transistors
-     - Arcs
-     - Side states
-     - Projected (min)
+     - Corner
+     - Runs
+     - ngspice (s)
+     - Wall (s)
+   * - zc_xnxo2_1
+     - typ_1p20V_25C
+     - 92
+     - 88.5
+     - 152.3
+   * - zc_xnxo2_1
+     - slow_1p08V_125C
+     - 130
+     - 125.9
+     -
+   * - zc_xnxo2_1
+     - fast_1p32V_m40C
+     - 94
+     - 84.1
+     -
+   * - zc_cinv_2
+     - typ_1p20V_25C
+     - 27
+     - 14.3
+     - 21.6
+   * - zc_cinv_2
+     - slow_1p08V_125C
+     - 27
+     - 13.0
+     -
+   * - zc_cinv_2
+     - fast_1p32V_m40C
+     - 28
+     - 15.0
+     -
+   * - zc_fa20c_1
+     - typ_1p20V_25C
+     - 233
+     - 441.3
+     - 694.8
+   * - zc_fa20c_1
+     - slow_1p08V_125C
+     - 238
+     - 449.4
+     -
+   * - zc_fa20c_1
+     - fast_1p32V_m40C
+     - 242
+     - 476.0
+     -
+
+The command took 869.2 s (14.5 minutes) in all. The slow corner of zc_xnxo2_1 holds 20 more runs
+for the max_capacitance search. The table below sets the wall time beside two earlier runs of
+the same kind on 2 workers. The first method is the one before the repair of the first cell's
+review. The run before the breakpoints were thinned used the same decks as now, except that every
+geometric breakpoint was kept early in a slow ramp (QUIET_SHARE in zc/char/decks.py), and made
+the same runs and table points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14
+
+   * - Run
+     - zc_xnxo2_1 (s)
+     - zc_cinv_2 (s)
+     - zc_fa20c_1 (s)
+   * - first method, characterisation stage of ``make test``
+     - 245
+     -
+     -
+   * - walks, before the breakpoints were thinned
+     - 226.5
+     - 38.1
+     - 960.8
+   * - walks, now
+     - 152.3
+     - 21.6
+     - 694.8
+
+Against the Liberty files of the previous commit, the thinning, together with edge times now
+written to the femtosecond, moved no delay entry of the three cells by more than 1.5 ps and no
+transition entry by more than 5.3 ps. The largest relative change is 3.0%, on the falling COUT_N
+transition of zc_cinv_2 at typ with 1 fF (0.34 ps of about 11.5 ps).
+
+3 Cost of a point
+-----------------
+
+A point is one input edge of one table row. The cost of a point is the ngspice time of the table
+runs divided by their points, as the same run recorded it in build/char/CELL.CORNER.json
+(seconds_per_point).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 16 14 14 14
+
+   * - Cell
+     - Devices
+     - Corner
+     - Points
+     - Table runs (s)
+     - Per point (s)
+   * - zc_cinv_2
+     - 8
+     - typ_1p20V_25C
+     - 156
+     - 12.0
+     - 0.077
+   * - zc_xnxo2_1
+     - 10
+     - typ_1p20V_25C
+     - 650
+     - 80.0
+     - 0.123
+   * - zc_xnxo2_1
+     - 10
+     - slow_1p08V_125C
+     - 928
+     - 117.4
+     - 0.127
+   * - zc_fa20c_1
+     - 24
+     - typ_1p20V_25C
+     - 1638
+     - 408.1
+     - 0.249
+   * - zc_fa20c_1
+     - 24
+     - slow_1p08V_125C
+     - 1691
+     - 414.5
+     - 0.245
+
+A point of zc_xnxo2_1 at typ costs 0.123 s, within the target of 0.15 s. Before the thinning the
+same point cost 0.180 s. The cost follows the device count of the extracted netlist as about
+0.010 s a device, close to the 0.012 s a transistor of the zonal-carry architecture, section 7.
+
+4 Projection for nine cells
+---------------------------
+
+The projection scales the measured ngspice time of zc_fa20c_1 at three corners (1366.7 s) by two
+ratios: the number of (input, side-state group) pairs against the full adder's 12, and the device
+count against the full adder's 24, as section 3 gives. It assumes that each input of a cell not
+yet drawn is screened in four side-state groups, as in the full adder, because the groups of the
+two-bit slice depend on its netlist. The device counts of those cells are estimates from their
+circuits, and the time on 2 workers is half the ngspice time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 12 14 14
+
+   * - Cell
+     - Devices
+     - Groups
+     - Ratio
+     - ngspice (s)
+     - 2 workers (min)
    * - zc_xnxo2_1
      - 10
      - 4
-     - 8
-     - 4.1 (measured)
-   * - zc_fa20c_1
-     - 20
-     - 6
-     - 18
-     - 18
+     - measured
+     - 298.5
+     - 2.5
    * - zc_cinv_2
-     - 6
-     - 2
-     - 2
+     - 8
      - 1
+     - measured
+     - 42.3
+     - 0.4
+   * - zc_fa20c_1
+     - 24
+     - 12
+     - measured
+     - 1366.7
+     - 11.6
    * - zc_fa2c_1
-     - 40
-     - 13
-     - 132
+     - 56
+     - 20
+     - 3.89
+     - 5320
+     - 44
+   * - first four cells
+     -
+     -
+     -
+     -
+     - 59
+   * - zc_fa20c_2
+     - 32
+     - 12
+     - 1.33
+     - 1820
+     - 15
+   * - zc_fa2c_2
+     - 64
+     - 20
+     - 4.44
+     - 6070
+     - 51
+   * - zc_ha_1
+     - 14
+     - 4
+     - 0.19
      - 270
-   * - four cells
+     - 2
+   * - zc_xor3_1
+     - 16
+     - 12
+     - 0.67
+     - 910
+     - 8
+   * - zc_mfa_1
+     - 28
+     - 12
+     - 1.17
+     - 1590
+     - 13
+   * - nine cells
      -
      -
      -
-     - about 290
+     -
+     - 148
 
-The projection breaks the 12-minute budget by more than twenty times, and the two-bit slice alone
-accounts for most of it. The runs of one cell are cheap to count but each transient is long,
-because every edge of the walk must settle to 1% at the largest load before the next one starts.
+Section 10 of the zonal-carry architecture budgets 10 minutes for the first four cells and 15
+minutes for the release, on 2 workers. The three drawn cells alone take 14.5 minutes, and the
+projection misses the budget of four cells by about six times and the release budget by about ten.
+zc_fa20c_1 takes 80% of the measured time, and the two-bit slices would take most of the rest.
+The bit with S isolated and the group gate that the whole-path study weighed would add to it
+(design review, row E7).
 
-3 Open item
------------
+5 Open items
+------------
 
-The budget is not met, and the case is listed in signoff/pending under the rows of zc_fa20c_1 and
-zc_fa2c_1 (design review S3). The levers that ease no limit are a shorter settling window at light
-loads, screening that shares one transient between side states, fewer added bend loads where the
-arcs check does not need them, and the full adder's tables reused by the slice where its netlist
-repeats them. None of them is built yet.
+The budget is not met, and it stands in the pending list as the miss characterisation_budget,
+with the figures above (design review S3, F5, D5). The levers that ease no limit are fewer
+refinement loads where a table is already smooth, and sharing the screening runs of the full
+adder with the slice where its netlist repeats them, each checked against the 1 ps reference of
+benches/walk_accuracy.py. Thinning the breakpoints further broke the 1% limit of that bench
+(MARKS_PER_RAMP of 20 gave 2.99%, MARK_RATIO of 1.3 gave 3.07%).

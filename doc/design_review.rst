@@ -77,7 +77,10 @@ A row whose part is not built yet names the build step that will cover it.
      - high
      - A signoff bench of the extracted 8-bit chain at typ and slow, a [[spec]] row bounding its
        gap to OpenSTA, and the clock taken from the larger.
-     - The chain bench (build step 4).
+     - The chain bench carry_chain in signoff/zc.chain.toml: zc_cinv_2 and four zc_fa20c_1 from
+       their extracted netlists at typ, slow and ss at -40 C, and the row chain_sta_ratio, which
+       holds the bench to at most 1.10 times OpenSTA's figure for the same path. The row fails
+       (1.97 at typ, 1.94 at slow) and stands in the pending list.
    * - R9
      - The kit's technology LEF differs from the one ORFS reads, and signoff requires the routed
        database to match platform.lef.
@@ -141,8 +144,9 @@ a sum stage of 0.40/0.62 um with its S pass devices gated by the carry node.
        the routed S net and the flip-flop D pin, and the chain gap row and the clock use that
        loaded run.
      - The whole-path study loads every S with 3 fF of net and a real D pin
-       (``benches/carry_path/study.py``, doc/carry_path.rst, section 2.1). The extracted chain
-       bench is not built yet (build step 3), and its rule stands in the pending row of zc_cinv_2.
+       (``benches/carry_path/study.py``, "Whole carry path", section 2.1), and the chain bench
+       carry_chain does the same on extracted cells (``signoff sim signoff/zc.toml
+       carry_chain``).
    * - S2
      - The critical path holds two pass-gate segments, and the bench covers only the second. The
        first (sg13g2_nand2_2 and seven bits) takes 0.95 to 1.00 ns unloaded and 1.40 to 1.48 ns
@@ -152,7 +156,7 @@ a sum stage of 0.40/0.62 um with its S pass devices gated by the carry node.
        slow-corner simulation of that routed path with bits 1 to 15 propagating.
      - The whole-path study times the carry from the launching flip-flop's clock to the
        capturing flip-flops over every launching bit (``study.py NAME --screen`` and
-       ``--from-screen``, doc/carry_path.rst, section 3.3). The routed path is not built yet
+       ``--from-screen``, "Whole carry path", section 3.3). The routed path is not built yet
        (build step 5), and its rule stands in the pending row of acc16.
    * - S3
      - The characterisation of four cells, let alone nine, does not fit the CI budget. zc_xnxo2_1
@@ -161,9 +165,10 @@ a sum stage of 0.40/0.62 um with its S pass devices gated by the carry node.
      - high
      - Each transient walks every input transition of one load, rising and falling. Further
        levers are listed in the report on characterisation time.
-     - Still open. The characterisation stage of .ci/run measures the time of every cell, and
-       doc/characterisation_time.rst gives it with the projection for the first four cells. The
-       miss stands in the pending list with its figures.
+     - Still open. The characterisation stage of .ci/run prints the time of every cell, and
+       "Characterisation time" (sections 2 to 4) gives the three drawn cells at 20.4 minutes on
+       2 workers and the projection for all nine cells at about 193 minutes. The miss
+       characterisation_budget stands in the pending list with its figures.
 
 3 Review of the changes
 -----------------------
@@ -193,7 +198,7 @@ that was shown with a failing case.
        transitions below the largest, so the result no longer hinges on the few ps by which a
        pass output exceeds 2.5074 ns at the largest input transition.
      - zc/char takes the rule over the smaller input transitions now. The whole-path study
-       states the S load once (3 fF of net and the D pin of sg13g2_dfrbpq_1, doc/carry_path.rst,
+       states the S load once (3 fF of net and the D pin of sg13g2_dfrbpq_1, "Whole carry path",
        section 2.1), and zc_fa20c_1's Liberty takes it as the max_capacitance of S (build step 2,
        second half).
    * - F2
@@ -204,7 +209,8 @@ that was shown with a failing case.
      - The chain bench and the whole-path simulation also run at ss, 1.08 V and -40 C, and the
        clock takes the worst corner.
      - The whole-path study runs every candidate and the kit-only mapping at 125 C and -40 C
-       (``study.py NAME``, doc/carry_path.rst, sections 3 and 4). The routed path is not built yet
+       (``study.py NAME``, "Whole carry path", sections 3 and 4), and the chain bench's row
+       chain_delay_cold runs the extracted chain at -40 C. The routed path is not built yet
        (build step 5), and its rule stands in the pending row of acc16.
    * - F3
      - S15 arrives with a transition of 2.49 to 2.52 ns, where the flip-flop's setup is 0.39 to
@@ -213,7 +219,7 @@ that was shown with a failing case.
      - The simulated figure is the shortest period at which the capturing flip-flop stores the
        right sum.
      - The whole-path study searches that period on a 5 ps grid with real flip-flops at launch
-       and capture (doc/carry_path.rst, section 2.3; tests/test_carry_path.py holds the search to
+       and capture ("Whole carry path", section 2.3; tests/test_carry_path.py holds the search to
        a case one step short). The routed path is not built yet (build step 5).
    * - F4
      - With S loaded, the zc carry path from clock to S15 takes 4.10 to 4.73 ns at slow, against
@@ -223,10 +229,10 @@ that was shown with a failing case.
      - A whole-path schematic is timed against the kit-only mapping before the full adder's
        layout, starting from a repeater every 4 bits and an isolated S. If the zc variant still
        loses, the comparison is listed as a miss.
-     - The whole-path study (doc/carry_path.rst): only quad_strong_pairs beats the kit-only
-       mapping, at 0.94 of its period over every launching bit (2.210 against 2.340 ns at -40 C).
-       The margin is a schematic estimate, so the routed comparison (build step 5) stands in the
-       pending row of acc16.
+     - The whole-path study ("Whole carry path", section 5). With the carry-in-1 cases of row D1
+       no chain that keeps the paper's bit beats the kit by more than the model's error, and the
+       lowest chain isolates S (section 7 below). The miss carry_path_beats_kit stands in the
+       pending list, and the routed comparison (build step 5) in the pending row of acc16.
    * - F5
      - The characterisation measured in S3 leaves CI at about 333 minutes against 60. ngspice
        starts in 0.19 s and seven loads in one deck save only 15%, so the number of runs must
@@ -332,8 +338,8 @@ specification and the changed plan alone and showed five faults, each now fixed 
      - The chain bench and the routed path are simulated at -40 C too, the clock takes the
        largest, and the kit side at -40 C is simulated from the kit's SPICE cells.
      - The whole-path study simulates the kit-only mapping at -40 C from the kit's SPICE cells
-       (``study.py kit``, doc/carry_path.rst, section 4.3). The chain bench (build step 3) and the
-       accumulator (build step 5) follow.
+       (``study.py kit``, "Whole carry path", section 4.3), and the chain bench runs the extracted
+       chain at -40 C (row chain_delay_cold). The accumulator (build step 5) follows.
    * - C3
      - A window of 0.15 ns + 45 ns/pF x load ends 195 ps after a fast ramp at 1 fF, while an arc
        of the slice through the XOR module and two pass stages reaches 80% later at slow.
@@ -365,7 +371,7 @@ specification and the changed plan alone and showed five faults, each now fixed 
 6 Review of the carry-path choice
 ---------------------------------
 
-The whole-path study (doc/carry_path.rst) chose a chain of two-bit slices with a bypass gate over
+The whole-path study ("Whole carry path") chose a chain of two-bit slices with a bypass gate over
 each four bits, a drive-4 and drive-8 repeater in front of each group, and doubled series pairs in
 the bit. Since that changes the plan in the repeater, the cells and the map, one fresh reviewer
 read the specification, the plan and the proposed change alone, and ran the study's own bench with
@@ -389,7 +395,11 @@ one added case type. The runs were schematic estimates at ss and 1.08 V.
      - high
      - Every carry-in-1 case enters the study for every candidate and the kit at both corners,
        and the choice is made again. If nothing beats the kit, the comparison is a listed miss.
-     - The study's second round (doc/carry_path.rst) and the miss row of signoff/pending.
+     - The study's second round ("Whole carry path", section 3.4) screened every carry-in-1 case
+       at -40 C for five chains and the kit, and searched the latest at both corners.
+       quad_strong_pairs takes 2.405 ns at -40 C (pkill3), 1.02 of the kit. No chain is shown to
+       beat the kit (section 7 below), and the miss carry_path_beats_kit stands in the pending
+       list.
    * - D2
      - A net driven by both the upper slice's COUT_N and the group gate's output stops ORFS
        synthesis: Yosys's ``check -assert`` reports multiple conflicting drivers, and zc/char has
@@ -423,14 +433,117 @@ one added case type. The runs were schematic estimates at ss and 1.08 V.
      - medium
      - The stage is budgeted again on the real cell list before the slice is drawn, and the miss
        stays listed.
-     - doc/characterisation_time.rst and the pending rows of zc_fa2c_1 (design review S3, F5).
+     - "Characterisation time" and the pending rows of zc_fa2c_1 (design review S3, F5).
    * - D6
      - The study simulated the four-bit group as one subcircuit, so the mid carry and the two
        slice enables carried 0.5 fF instead of the 1 fF of a net between cells (+7 to +9 ps).
      - low
      - Nets between cells carry the study's inter-cell estimate.
-     - The study's second round (doc/carry_path.rst).
+     - benches/carry_path/circuits.py puts the inter-cell estimate on the group's inner nets
+       (tests/test_carry_path.py, test_group_nets_between_slices_carry_a_carry_node_wire), and
+       the second round's searches of quad_strong_pairs ran with it (kill4 moved from 2.030 to
+       2.039 ns in the screen at -40 C).
 
 The change is therefore taken in part. The doubled series pairs of zc_fa20c_1 stand, since the
 bit is drawn at the study's sizes. The slice, the group gate, the repeaters and the map wait for
 the second round of the study and for the slice step, with the fixes above as their rules.
+
+7 Review of the second choice
+-----------------------------
+
+The study's second round added every carry-in-1 case and then proposed quad_direct_isolated, a
+chain whose bit isolates S from the carry node (22 transistors), with the group enables one gate
+deep. Since that departs from the specification's cell, one fresh reviewer read the
+specification, the plan, the rows above and the changed study alone. The reviewer's runs used
+decks of its own around the study's chain netlists, checked first against three of the study's
+figures, at ss and 1.08 V. Rows marked argued were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The margin of the proposal over the kit (45 ps, 2% at -40 C) equals what the drawn bit's
+       parasitics add. With every bit of quad_strong_pairs replaced by the klayout-pex netlist of
+       zc_fa20c_1 (1.6 fF on X and XN against the estimated 0.5 fF), pkill3 at -40 C went from
+       2.405 to 2.450 ns. The kit side runs on schematic cells too.
+     - high
+     - Time both sides on extracted netlists, the kit's cells extracted by the same klayout-pex
+       run, before any bit or slice is redrawn.
+     - Not built. The choice is left open ("Whole carry path", section 5), and the rule stands in
+       the pending row of zc_fa2c_1.
+   * - E2
+     - quad_strong_direct, the same slice and group with the paper's bit, was dropped on its
+       carry-in-1 screen, which arrived 9 ps after the kit's. The step from last arrival to
+       period is 0.18 ns for paper-bit chains and 0.23 ns for isolated ones, so the screen
+       favours the isolated chains. Searched, it lies below the kit on pkill3 and kill4.
+     - high
+     - Search quad_strong_direct over its latest cases at both corners, and weigh the remaining
+       margin against the departure.
+     - The study's searches of quad_strong_direct ("Whole carry path", sections 3.4 and 5). The
+       paper's bit stays, and the isolated bit is not taken.
+   * - E3
+     - The group gate drives the upper slice's COUT_N net, so Yosys's ``check -assert`` fails on
+       the chosen wiring with multiple conflicting drivers (row D2 again). The gate's pass pins
+       are bidirectional, which zc/char cannot characterise.
+     - high
+     - Choose the group's form (one four-bit cell, or an upper slice that holds the group gate)
+       before the slice is drawn, and time exactly that form.
+     - Not built. The rule stands in the pending row of zc_fa2c_1.
+   * - E4
+     - The change names only the bit as a departure, while zc_fa2c_1 gains EN and EN_N outputs
+       and the group gate is a fifth row cell. Argued.
+     - medium
+     - Every departure stands in a pending row of its own.
+     - The pending rows of zc_fa2c_1 and acc16 name the enable pins and the group gate.
+   * - E5
+     - The isolated bit's inverter took the names MN10 and MP10, which hold the second stacks of
+       zc_fa20c_1, and the study's schematic check reads the paper's bit only, so the study stops
+       once a CDL holds the isolated bit.
+     - medium
+     - Name the inverter apart from the stacks, and read the isolated form in the check with a
+       test.
+     - The inverter is named MN12 and MP12 ("Whole carry path", section 5.1). The check's reader
+       is not built, since the isolated bit is not taken.
+   * - E6
+     - The proposal leaves no instance of the drawn zc_fa20c_1 in the map, so its views, faults
+       and chain bench would describe an unused cell. Argued.
+     - medium
+     - Reopen step 2, or keep the paper's bit.
+     - The paper's bit is kept, and zc_fa20c_1 stays on bit 15 and in the slices.
+   * - E7
+     - The isolated bit, a slice with EN and EN_N and the group gate bring the first cells to
+       about 87 minutes of characterisation on 2 workers against 77 projected and 10 budgeted.
+       Calculated, not run.
+     - medium
+     - Add the new cells to the projection and to the miss.
+     - "Characterisation time", section 4, and the miss characterisation_budget. The group gate
+       is counted once the cell's form is chosen.
+   * - E8
+     - With every S and cout net at 4.5 fF instead of 3 fF, the proposal moved by 50 ps and the
+       kit by 30 ps at -40 C, so the margin fell to 25 ps.
+     - low
+     - The routed-path simulation uses the routed S loads, and the chain bench loads S as the
+       block does.
+     - The accumulator (build step 5). The rule stands in the pending row of acc16.
+   * - E9
+     - pkill3 with acc bits 8 to 15 also falling put S14 of the proposal 11 ps later than pkill3
+       alone. The kit was not run with such vectors.
+     - low
+     - Add vectors with the upper bits falling to the screens of the chosen chain and the kit.
+     - Not built. The rule stands in the pending row of acc16.
+   * - E10
+     - The chosen chain was not screened at 125 C, and the time-step check was not run on it.
+       Argued.
+     - low
+     - Screen at 125 C and run the time-step check on the worst case.
+     - Not built ("Whole carry path", section 7). The rule stands in the pending row of
+       zc_fa2c_1.
+
+The change is not taken. The carry-in-1 cases and the enables one gate deep stand, the paper's bit
+stays as drawn, and the choice between the two bits waits for extracted netlists on both sides.

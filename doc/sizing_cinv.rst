@@ -318,7 +318,48 @@ which does not fit in five sites with the Activ spacing to a neighbour, so the c
 wider than sg13g2_buf_2. The PCell takes the four widths as parameters, in two fingers each, from
 0.70/1.10 um to 1.48/2.24 um per inverter.
 
-5 Reproduction
+5 Against the kit
+-----------------
+
+The drawn cell was characterised by ``python3 -m zc.char zc_xnxo2_1 zc_cinv_2 zc_fa20c_1`` on its
+extracted netlist. The table compares the arc from CIN_N to COUT with the same input edge of the
+kit's inverter and buffer of drive 2, at an input transition of 0.0966 ns and 50.75 fF, a point
+of zc_cinv_2's own load index. The kit's values are interpolated linearly between its 46.8 and
+78 fF points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 14 14 14 14
+
+   * - Cell
+     - Width
+     - Rise typ (ps)
+     - Fall typ (ps)
+     - Rise slow (ps)
+     - Fall slow (ps)
+   * - zc_cinv_2
+     - 6 sites, 2.88 um
+     - 126.1
+     - 111.5
+     - 175.7
+     - 157.7
+   * - sg13g2_inv_2
+     - 4 sites, 1.92 um
+     - 132.4
+     - 122.0
+     - 179.6
+     - 168.5
+   * - sg13g2_buf_2
+     - 5 sites, 2.40 um
+     - 170.3
+     - 164.6
+     - 246.7
+     - 239.0
+
+zc_cinv_2 holds both the inverted and the restored carry in six sites, where an inverter and a
+buffer of the kit take nine.
+
+6 Reproduction
 --------------
 
 Every delay in section 3 comes from one run of the following command, which wrote its decks and
@@ -332,11 +373,12 @@ It ran 14 decks (7 sizings at 2 corners) in 49 s on 2 workers. It exits non-zero
 chooses a sizing other than the schematic's. The tests of its deck, log reader and choice run
 with ``python3 -m pytest tests/test_size_cinv.py``.
 
-6 Limits
+7 Limits
 --------
 
 The figures are those of schematics with estimated diffusion and 1 fF on each carry node, and no
 extracted wiring. The chain copy places zc_cinv_2 in front of four bits, as the 8-bit chain bench
 of the zonal-carry architecture (section 8) does. In the map chosen in "Whole carry path"
 (section 5.3), the repeaters inside the chain are of drive 4 and 8, and zc_cinv_2 ends the chain,
-where COUT carries cout. The extracted chain bench will time the cell as drawn.
+where COUT carries cout. The extracted chain bench (``signoff sim signoff/zc.toml carry_chain``)
+times the cell as drawn in front of four zc_fa20c_1.

@@ -82,6 +82,14 @@ def test_library_text_is_repeatable_and_has_no_date_or_path():
     assert "/work" not in first and "date" not in first.lower()
 
 
+def test_library_text_does_not_follow_the_order_of_the_cells():
+    other = record()
+    other.update(name="zc_aaa_1", cell="zc_aaa_1", netlist="build/extracted/zc_aaa_1.spice")
+    first = library_text(CORNER, [record(), other])
+    assert first == library_text(CORNER, [other, record()])
+    assert first.index("cell (zc_aaa_1)") < first.index("cell (zc_xnxo2_1)")
+
+
 # -- Specify -------------------------------------------------------------------
 
 def test_specify_paths_take_the_stated_index():

@@ -8,7 +8,7 @@ import pytest
 
 from zc.char import decks, grid
 from zc.char.cells import find_cell, read_subckt, stimuli
-from zc.char.characterise import TIE_ABSOLUTE_NS, TIE_RELATIVE, rest_faults, tied
+from zc.char.characterise import TIE_ABSOLUTE_NS, TIE_RELATIVE, Characteriser, CornerResult, rest_faults, tied
 from zc.char.corners import Corner
 from zc.char.runs import Pool
 
@@ -41,6 +41,57 @@ def test_marks_cover_each_ramp_evenly_and_grow_after_each_start():
     assert max(b - a for a, b in zip(inside, inside[1:])) <= ramp / decks.MARKS_PER_RAMP + 1e-6
 
 
+def mark_times(steps):
+    return [float(line.split()[1].rstrip("n")) for line in decks.marks(steps).splitlines()[2:]]
+
+
+def test_slow_ramp_keeps_only_the_first_geometric_mark_early():
+    steps = decks.walk_steps(stimulus("a_b0"), 0.001, [grid.SLEWS_NS[-1]], decks.Window(1.0, 0.0))
+    first = steps[0]
+    ramp = grid.full_ramp(first.slew)
+    spacing = ramp / decks.MARKS_PER_RAMP
+    offsets = [time - first.start for time in mark_times(steps) if first.start < time <= first.ramp_end + 1e-9]
+    geometric = [offset for offset in offsets if abs(offset / spacing - round(offset / spacing)) > 1e-3]
+    assert geometric[0] == pytest.approx(decks.FIRST_MARK_NS, abs=1e-5)
+    assert len(geometric) > 1
+    assert all(offset >= decks.QUIET_SHARE * ramp for offset in geometric[1:])
+    assert sum(offset < decks.QUIET_SHARE * ramp for offset in offsets) == \
+        1 + sum(k / decks.MARKS_PER_RAMP < decks.QUIET_SHARE for k in range(1, decks.MARKS_PER_RAMP + 1))
+
+
+def test_fast_ramp_keeps_every_geometric_mark():
+    steps = decks.walk_steps(stimulus("a_b0"), 0.001, [grid.SLEWS_NS[0]], decks.Window(1.0, 0.0))
+    first = steps[0]
+    assert grid.full_ramp(first.slew) / decks.MARKS_PER_RAMP < decks.FIRST_MARK_NS
+    offsets = [time - first.start for time in mark_times(steps)]
+    offset = decks.FIRST_MARK_NS
+    while offset < first.end - first.start:
+        assert min(abs(offset - other) for other in offsets) < 1e-5, offset
+        offset *= decks.MARK_RATIO
+
+
+def test_marks_strictly_increase_late_in_a_long_walk():
+    steps = decks.walk_steps(stimulus("b_a1"), 0.3, list(grid.SLEWS_NS), decks.GENEROUS)
+    times = mark_times(steps)
+    assert steps[-1].start > 100
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_edges_late_in_a_long_walk_are_written_to_the_femtosecond():
+    steps = decks.walk_steps(stimulus("b_a1"), 0.3, list(grid.SLEWS_NS), decks.GENEROUS)
+    late = [step for step in steps if step.start > 100]
+    assert late
+    for step in late:
+        for time in (step.start, step.ramp_end, step.end):
+            assert abs(float(decks.instant(time)) - time) <= 0.5e-6
+
+
+def test_six_digits_lose_the_picosecond_past_100_ns():
+    time = 123.4567891
+    assert abs(float(decks.number(time)) - time) > 1e-4
+    assert abs(float(decks.instant(time)) - time) <= 0.5e-6
+
+
 # -- Screening deck ------------------------------------------------------------
 
 def test_screening_deck_measures_every_stimulus_and_no_setup_step():
@@ -52,6 +103,27 @@ def test_screening_deck_measures_every_stimulus_and_no_setup_step():
     settles = {meaning[1] for meaning in deck.labels.values() if meaning[0] == "settle"}
     assert settles == {"X", "XN", "BN"}
     assert ".option seed=1 reltol=0.01" in deck.text()
+
+
+class Collect:
+    def __init__(self):
+        self.decks = []
+
+    def submit(self, deck):
+        self.decks.append(deck)
+
+
+def test_slow_limit_screen_runs_without_the_slow_corner_among_the_tables(monkeypatch):
+    built()
+    monkeypatch.chdir(ROOT)
+    slow = Corner("slow_1p08V_125C", "ss", 1.08, 125.0)
+    pool = Collect()
+    characteriser = Characteriser(CELL, [TYP], pool)
+    result = CornerResult(slow, characteriser.new_arcs())
+    jobs = characteriser.screen_one(result)
+    assert jobs and all(job[0] is result for job in jobs)
+    assert pool.decks and all(f".lib cornerMOSlv.lib {slow.section}" in deck.text() for deck in pool.decks)
+    assert list(characteriser.results) == [TYP.name]
 
 
 # -- Settling at the window's end ----------------------------------------------

@@ -414,3 +414,28 @@ def test_failed_extraction_leaves_no_stale_netlist(tmp_path):
     stale.write_text("* stale\n")
     assert kpex.main(["zc_xnxo2_1", "--gds-dir", str(tmp_path), "--out-dir", str(tmp_path)]) == 1
     assert not stale.exists()
+
+
+# -- Fingers for the LVS of klayout-pex -----------------------------------------
+
+FINGERED = """.SUBCKT inv2 A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=1.48u l=130.00n ng=2
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS
+"""
+
+
+def test_two_fingers_become_two_devices_of_half_the_width(tmp_path):
+    path = tmp_path / "inv2.cdl"
+    path.write_text(kpex.split_fingers(FINGERED))
+    circuit = kpex.read_subcircuit(path, "inv2")
+    widths = sorted((item.model, round(item.width * 1e6, 6)) for item in circuit.devices)
+    assert widths == [("sg13_lv_nmos", 0.74), ("sg13_lv_nmos", 0.74), ("sg13_lv_pmos", 1.12)]
+    assert {item.nodes for item in circuit.devices if item.model == "sg13_lv_nmos"} == {("Y", "A", "VSS", "VSS")}
+
+
+@pytest.mark.parametrize("line", ["MN0 Y A VSS VSS sg13_lv_nmos w=1.48u l=130n ng=1.5",
+                                  "MN0 Y A VSS VSS sg13_lv_nmos l=130n ng=2"])
+def test_a_device_whose_fingers_cannot_be_split_fails(line):
+    with pytest.raises(kpex.KpexError):
+        kpex.split_fingers(f".SUBCKT bad A Y VSS\n{line}\n.ENDS\n")

@@ -146,6 +146,33 @@ def capacitor(path, words):
     return Capacitor(words[0], (words[1], words[2]), value)
 
 
+# -- Fingers -------------------------------------------------------------------
+
+def split_fingers(text):
+    """The schematic with every device of ng fingers written as ng devices of one finger."""
+    lines = []
+    for line in joined_lines(text):
+        words = line.split()
+        if words[0][0].lower() not in "mx" or len(words) < 6 or words[5] not in MODELS:
+            lines.append(line)
+            continue
+        parameters = [word.split("=", 1) for word in words[6:] if "=" in word]
+        values = {key.lower(): value for key, value in parameters}
+        fingers = spice_number(values.get("ng", "1"))
+        if fingers != int(fingers) or fingers < 1:
+            raise KpexError(f"device {words[0]} has ng={values['ng']}")
+        if fingers == 1:
+            lines.append(line)
+            continue
+        if "w" not in values:
+            raise KpexError(f"device {words[0]} gives no w")
+        width = spice_number(values["w"]) / fingers
+        rest = [word for word in words[6:] if word.split("=", 1)[0].lower() not in ("w", "ng")]
+        for finger in range(int(fingers)):
+            lines.append(" ".join([f"{words[0]}_f{finger}", *words[1:6], *rest, f"w={width * 1e6:.6g}u", "ng=1"]))
+    return "\n".join(lines) + "\n"
+
+
 # -- Checks --------------------------------------------------------------------
 
 def sizes(devices):
@@ -256,8 +283,13 @@ def extract(cell, gds_dir=GDS_DIR, cells_dir=CELLS_DIR, out_dir=OUT_DIR, kpex=KP
     shutil.rmtree(run, ignore_errors=True)
     run.mkdir(parents=True)
     version = kpex_version(kpex)
+
+    # klayout-pex runs the kit's LVS with device combining off, so a device
+    # of two fingers in the schematic would not match the two drawn ones.
+    split = run / f"{cell}.fingers.cdl"
+    split.write_text(split_fingers(schematic_path.read_text()))
     arguments = ["extract", "--pdk", KIT, "--2.5D", "--threads", "1", "--gds", str(gds),
-                 "--schematic", str(schematic_path), "--cell", cell, "--out-dir", str(run)]
+                 "--schematic", str(split), "--cell", cell, "--out-dir", str(run)]
     command = " ".join(["kpex", *arguments])
     done = subprocess.run([str(kpex), *arguments], capture_output=True, text=True,
                           env=dict(os.environ, PDK=KIT))
@@ -268,7 +300,7 @@ def extract(cell, gds_dir=GDS_DIR, cells_dir=CELLS_DIR, out_dir=OUT_DIR, kpex=KP
     results = run / f"{cell}__{cell}"
     check_lvs(results / f"{cell}_lvs.log")
     extracted = read_subcircuit(results / f"{cell}_k25d_pex_netlist.spice", cell)
-    schematic = read_subcircuit(schematic_path, cell)
+    schematic = read_subcircuit(split, cell)
     check_netlist(extracted, schematic)
 
     partial = target.with_suffix(".spice.part")

@@ -48,7 +48,8 @@ def write(path, text):
 
 def main(argv=None):
     options = arguments(sys.argv[1:] if argv is None else argv)
-    command = " ".join(["python3 -m zc.char", *options.cells, "--workers", str(options.workers),
+    # the worker count is left out, because the committed views must not depend on the machine
+    command = " ".join(["python3 -m zc.char", *options.cells,
                         *(["--corners", *options.corners] if options.corners else [])])
     started = time.monotonic()
     try:

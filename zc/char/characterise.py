@@ -224,7 +224,9 @@ class Characteriser:
         # one member of each group of every arc, and for a group of several
         # the next member, whose tie is confirmed at one point
         members, ties = [], []
-        for arc in self.results[self.corners[0].name].arcs:
+        # The slow corner's limit screen runs with only its own result in
+        # place, so the arcs come from whichever result is there.
+        for arc in next(iter(self.results.values())).arcs:
             for group in arc.groups:
                 members.append(self.stimulus(arc.input, group[0][0]))
                 if len(group) > 1:

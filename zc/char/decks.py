@@ -19,6 +19,7 @@ MAX_STEP_CEILING_NS = 0.2
 FIRST_MARK_NS = 0.001
 MARK_RATIO = 1.15
 MARKS_PER_RAMP = 40
+QUIET_SHARE = 0.3
 RELTOL = 1e-2
 SETTLE_SHARE = 0.02
 CHARGE_SLEW_NS = SLEWS_NS[0]
@@ -49,6 +50,12 @@ def max_step(load):
 
 def number(value):
     return f"{value:.6g}"
+
+
+def instant(value):
+    # Times are written to the femtosecond, because six significant digits
+    # would round an edge past 100 ns to the picosecond.
+    return f"{value:.6f}"
 
 
 # -- Deck parts ----------------------------------------------------------------
@@ -179,11 +186,23 @@ def marks(steps):
         ramp = full_ramp(step.slew)
         for k in range(1, MARKS_PER_RAMP + 1):
             times.add(round(step.start + ramp * k / MARKS_PER_RAMP, 6))
+
+        # Early in a slow ramp the nodes move no faster than the input, so the
+        # geometric marks there are left out and the even ones set the step.
+        # The first is kept, because the edge's supply charge needs its short
+        # steps. A ramp whose even marks lie closer than the first geometric
+        # one is fast enough to keep all of them.
+        quiet = QUIET_SHARE * ramp if ramp / MARKS_PER_RAMP > FIRST_MARK_NS else 0.0
         offset = FIRST_MARK_NS
         while step.start + offset < step.end:
-            times.add(round(step.start + offset, 6))
+            if offset == FIRST_MARK_NS or offset >= quiet:
+                times.add(round(step.start + offset, 6))
             offset *= MARK_RATIO
-    body = "\n".join(f"+ {number(time)}n 0" for time in sorted(times))
+
+    # Marks that print alike are written once, because ngspice warns of a
+    # PWL time that does not increase.
+    written = dict.fromkeys(instant(time) for time in sorted(times))
+    body = "\n".join(f"+ {time}n 0" for time in written)
     return f"vmark mark 0 pwl(\n+ 0 0\n{body})"
 
 
@@ -194,8 +213,8 @@ def sources(inputs, first, steps):
         for step in steps:
             before, after = dict(step.before)[pin], dict(step.after)[pin]
             if before != after:
-                points.append(f"{number(step.start)}n {level(before)}")
-                points.append(f"{number(step.ramp_end)}n {level(after)}")
+                points.append(f"{instant(step.start)}n {level(before)}")
+                points.append(f"{instant(step.ramp_end)}n {level(after)}")
         body = "\n".join(f"+ {point}" for point in points)
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(\n{body})")
     return lines
@@ -215,7 +234,7 @@ def rest_measures(deck, cell, first, steps, tag):
     for window, time, vector in windows:
         for node, function in watched(cell):
             expected = evaluate(function, vector)
-            deck.measure("tran", f"zcv_{tag}_w{window}_{node.lower()}", f"find v({probe(cell, node)}) at={number(time)}n",
+            deck.measure("tran", f"zcv_{tag}_w{window}_{node.lower()}", f"find v({probe(cell, node)}) at={instant(time)}n",
                          ("rest", tag, window, node, expected))
 
 
@@ -223,7 +242,7 @@ def edge_measures(deck, step, index, power=None):
     stimulus = step.stimulus
     tag = stimulus.label
     direction = "rise" if step.rising else "fall"
-    span = f"td={number(step.start)}n"
+    span = f"td={instant(step.start)}n"
     for output in stimulus.outputs:
         out_rising = stimulus.output_level(output, int(step.rising)) == 1
         out_direction = "rise" if out_rising else "fall"
@@ -239,12 +258,12 @@ def edge_measures(deck, step, index, power=None):
                      ("transition", *point))
     if power is not None:
         point = (stimulus.input, stimulus.state.label, step.mark, *index)
-        window = f"from={number(step.start)}n to={number(step.end)}n"
+        window = f"from={instant(step.start)}n to={instant(step.end)}n"
         source = f"i(v{power.lower()})"
         deck.measure("tran", f"zcq_{tag}_{step.mark}_s{index[0]}_l{index[1]}", f"integ {source} {window}",
                      ("supply_charge", *point, step.end - step.start))
         deck.measure("tran", f"zci_{tag}_{step.mark}_s{index[0]}_l{index[1]}",
-                     f"find {source} at={number(step.end)}n", ("supply_rest", *point))
+                     f"find {source} at={instant(step.end)}n", ("supply_rest", *point))
 
 
 def settle_measures(deck, cell, step, index):
@@ -259,7 +278,7 @@ def settle_measures(deck, cell, step, index):
         direction = "rise" if new else "fall"
         deck.measure("tran", f"zcs_{tag}_{step.mark}_s{index[0]}_l{index[1]}_{node.lower()}",
                      f"when v({probe(cell, node)})='{share}*vdd' {direction}=last "
-                     f"from={number(step.start)}n to={number(step.end)}n",
+                     f"from={instant(step.start)}n to={instant(step.end)}n",
                      ("settle", node, *index, step.ramp_end))
 
 
@@ -327,11 +346,11 @@ def charge_deck(name, cell, ports, corner, netlist, pin, state, load=CHARGE_LOAD
     header(deck, corner, netlist)
     transient(deck, cell, ports, steps, first, load)
     for step in steps:
-        span = f"from={number(step.start)}n to={number(step.end)}n"
+        span = f"from={instant(step.start)}n to={instant(step.end)}n"
         deck.measure("tran", f"{charge_label}_{pin}_{state.label}_{step.mark}", f"integ i(v{pin.lower()}) {span}",
                      (charge_kind, pin, state.label, step.mark))
         deck.measure("tran", f"{rest_label}_{pin}_{state.label}_{step.mark}",
-                     f"find i(v{pin.lower()}) at={number(step.end)}n",
+                     f"find i(v{pin.lower()}) at={instant(step.end)}n",
                      (rest_kind, pin, state.label, step.mark, step.end - step.start))
     rest_measures(deck, cell, first, steps, tag.lower())
     controls(deck)

@@ -177,5 +177,7 @@ def power_group(arc, names):
 
 
 def library_text(corner, cells):
+    # cells by name, so that the file does not follow the order of the command line
+    cells = sorted(cells, key=lambda cell: cell["cell"])
     sources = ", ".join(cell["netlist"] for cell in cells)
     return HEADER.format(library=corner.library, sources=sources) + str(library_group(corner, cells)) + "\n"

@@ -1,5 +1,5 @@
 # =============================================================================
-# zc/pcells/fa20c.py  zc_fa20c 20-T complemented-carry full adder PCell
+# zc/pcells/fa20c.py  zc_fa20c complemented-carry full adder PCell
 # =============================================================================
 
 import klayout.db as db

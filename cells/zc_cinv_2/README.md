@@ -29,7 +29,7 @@ Input capacitance is charge over swing, and an output driven only through pass d
 
 | pin | direction | C typ (fF) | C slow (fF) | max C (fF) |
 |---|---|---|---|---|
-| CIN_N | input | 6.19 | 5.96 |  |
+| CIN_N | input | 6.20 | 5.96 |  |
 | COUT | output |  |  | 600 |
 | COUT_N | output |  |  | 600 |
 
@@ -39,10 +39,10 @@ Each arc is quoted at an input transition of 0.0966 ns and a load of 25.70 fF, t
 
 | arc | output | delay typ (ps) | delay slow (ps) | transition typ (ps) | transition slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|---|---|
-| CIN_N to COUT | rise | 91.3 | 121.1 | 71.6 | 103.6 | 7.36 | 5.89 |
+| CIN_N to COUT | rise | 91.3 | 121.1 | 71.6 | 103.6 | 7.35 | 5.89 |
 | CIN_N to COUT | fall | 83.9 | 111.3 | 54.9 | 82.3 | 2.94 | 2.45 |
 | CIN_N to COUT_N | rise | 155.1 | 227.2 | 62.7 | 97.5 | 2.94 | 2.45 |
-| CIN_N to COUT_N | fall | 165.8 | 242.9 | 55.6 | 89.3 | 7.36 | 5.89 |
+| CIN_N to COUT_N | fall | 165.8 | 242.9 | 55.5 | 89.3 | 7.35 | 5.89 |
 
 ## 5 Leakage
 
@@ -59,5 +59,5 @@ Every figure above comes from one of these runs.
 
 | figures | run |
 |---|---|
-| sections 3 to 5, typ_1p20V_25C | `python3 -m zc.char zc_xnxo2_1 zc_cinv_2 zc_fa20c_1 --workers 2` on build/extracted/zc_cinv_2.spice |
-| sections 3 to 5, slow_1p08V_125C | `python3 -m zc.char zc_xnxo2_1 zc_cinv_2 zc_fa20c_1 --workers 2` on build/extracted/zc_cinv_2.spice |
+| sections 3 to 5, typ_1p20V_25C | `python3 -m zc.char zc_xnxo2_1 zc_cinv_2 zc_fa20c_1` on build/extracted/zc_cinv_2.spice |
+| sections 3 to 5, slow_1p08V_125C | `python3 -m zc.char zc_xnxo2_1 zc_cinv_2 zc_fa20c_1` on build/extracted/zc_cinv_2.spice |

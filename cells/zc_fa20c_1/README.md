@@ -37,7 +37,7 @@ Input capacitance is charge over swing, and an output driven only through pass d
 |---|---|---|---|---|
 | A | input | 18.02 | 17.73 |  |
 | B | input | 16.39 | 15.99 |  |
-| CIN_N | input | 7.16 | 7.19 |  |
+| CIN_N | input | 7.17 | 7.20 |  |
 | S | output |  |  | 5 |
 | COUT_N | output |  |  | 10 |
 
@@ -46,7 +46,7 @@ An output follows each input below through a pass device, so the input's driver 
 | pin | output load (fF) | Liberty C typ (fF) | driver sees typ (fF) | driver sees slow (fF) | worst state and edge |
 |---|---|---|---|---|---|
 | A | 5.0 | 18.02 | 24.93 | 24.63 | b0cin_n1 f |
-| CIN_N | 5.0 | 7.16 | 20.91 | 20.92 | a1b0 r |
+| CIN_N | 5.0 | 7.17 | 20.91 | 20.93 | a1b0 r |
 
 ## 4 Delay and energy
 
@@ -54,18 +54,18 @@ Each arc is quoted at an input transition of 0.0966 ns and a load of 3.46 fF, th
 
 | arc | output | delay typ (ps) | delay slow (ps) | transition typ (ps) | transition slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to S | rise | 196.3 | 296.5 | 138.9 | 177.2 | 1.29 | 1.07 |
-| A to S | fall | 153.0 | 235.6 | 126.0 | 162.5 | 4.93 | 4.16 |
-| B to S | rise | 198.1 | 301.9 | 110.9 | 172.7 | 5.72 | 4.58 |
-| B to S | fall | 168.2 | 266.1 | 77.0 | 128.9 | 5.58 | 4.62 |
-| CIN_N to S | rise | 110.5 | 160.1 | 114.3 | 166.1 | 0.43 | 0.29 |
+| A to S | rise | 196.3 | 296.5 | 138.9 | 177.2 | 1.30 | 1.07 |
+| A to S | fall | 153.0 | 235.6 | 126.0 | 162.5 | 4.94 | 4.15 |
+| B to S | rise | 198.1 | 301.9 | 111.0 | 172.7 | 5.72 | 4.58 |
+| B to S | fall | 168.2 | 266.1 | 77.0 | 129.0 | 5.58 | 4.62 |
+| CIN_N to S | rise | 110.5 | 160.1 | 114.3 | 166.0 | 0.43 | 0.29 |
 | CIN_N to S | fall | 95.9 | 139.8 | 105.7 | 123.5 | 0.48 | 0.49 |
-| A to COUT_N | rise | 99.4 | 138.7 | 42.6 | 64.2 | 9.91 | 7.91 |
-| A to COUT_N | fall | 104.8 | 147.5 | 38.4 | 60.4 | -2.10 | -1.47 |
-| B to COUT_N | rise | 120.0 | 169.0 | 45.7 | 71.8 | 10.67 | 8.45 |
+| A to COUT_N | rise | 99.4 | 138.7 | 42.6 | 64.1 | 9.91 | 7.91 |
+| A to COUT_N | fall | 104.8 | 147.5 | 38.4 | 60.3 | -2.10 | -1.47 |
+| B to COUT_N | rise | 120.0 | 169.0 | 45.6 | 71.8 | 10.67 | 8.45 |
 | B to COUT_N | fall | 116.9 | 163.5 | 42.1 | 65.0 | -0.36 | -0.13 |
 | CIN_N to COUT_N | rise | 41.8 | 58.8 | 120.3 | 135.4 | -1.45 | -1.33 |
-| CIN_N to COUT_N | fall | 45.2 | 62.2 | 107.6 | 118.9 | 1.45 | 1.33 |
+| CIN_N to COUT_N | fall | 45.2 | 62.2 | 107.6 | 118.9 | 1.46 | 1.33 |
 
 ## 5 Leakage
 
@@ -98,6 +98,6 @@ Every figure above comes from one of these runs.
 
 | figures | run |
 |---|---|
-| sections 3 to 5, typ_1p20V_25C | `python3 -m zc.char zc_xnxo2_1 zc_fa20c_1 zc_cinv_2 --workers 6` on build/extracted/zc_fa20c_1.spice |
-| sections 3 to 5, slow_1p08V_125C | `python3 -m zc.char zc_xnxo2_1 zc_fa20c_1 zc_cinv_2 --workers 6` on build/extracted/zc_fa20c_1.spice |
+| sections 3 to 5, typ_1p20V_25C | `python3 -m zc.char zc_xnxo2_1 zc_cinv_2 zc_fa20c_1` on build/extracted/zc_fa20c_1.spice |
+| sections 3 to 5, slow_1p08V_125C | `python3 -m zc.char zc_xnxo2_1 zc_cinv_2 zc_fa20c_1` on build/extracted/zc_fa20c_1.spice |
 | section 6 | `signoff sim signoff/zc.toml adder_levels` and `signoff sim signoff/zc.toml pass_levels` on the extracted netlists |

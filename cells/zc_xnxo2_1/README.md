@@ -32,7 +32,7 @@ Input capacitance is charge over swing, and an output driven only through pass d
 | pin | direction | C typ (fF) | C slow (fF) | max C (fF) |
 |---|---|---|---|---|
 | A | input | 7.30 | 7.34 |  |
-| B | input | 9.22 | 9.04 |  |
+| B | input | 9.23 | 9.05 |  |
 | X | output |  |  | 177 |
 | XN | output |  |  | 142 |
 
@@ -40,8 +40,8 @@ An output follows each input below through a pass device, so the input's driver 
 
 | pin | output load (fF) | Liberty C typ (fF) | driver sees typ (fF) | driver sees slow (fF) | worst state and edge |
 |---|---|---|---|---|---|
-| A | 23.4 | 7.30 | 28.12 | 28.09 | b1 f |
-| B | 23.4 | 9.22 | 32.84 | 32.72 | a0 r |
+| A | 23.4 | 7.30 | 28.13 | 28.10 | b1 f |
+| B | 23.4 | 9.23 | 32.84 | 32.72 | a0 r |
 
 ## 4 Delay and energy
 
@@ -53,10 +53,10 @@ Each arc is quoted at an input transition of 0.0966 ns and a load of 14.10 fF, t
 | A to X | fall | 142.7 | 213.9 | 152.6 | 215.5 | 1.25 | 1.01 |
 | B to X | rise | 132.1 | 180.2 | 112.5 | 174.7 | 2.58 | 1.99 |
 | B to X | fall | 158.8 | 242.3 | 163.4 | 234.4 | 2.53 | 2.07 |
-| A to XN | rise | 173.1 | 253.2 | 178.5 | 277.8 | 1.25 | 1.01 |
+| A to XN | rise | 173.2 | 253.2 | 178.5 | 277.8 | 1.25 | 1.01 |
 | A to XN | fall | 116.2 | 167.8 | 123.6 | 163.1 | -0.41 | -0.27 |
-| B to XN | rise | 197.9 | 293.6 | 179.0 | 277.8 | 2.53 | 2.07 |
-| B to XN | fall | 120.1 | 168.9 | 91.6 | 154.2 | 2.58 | 1.99 |
+| B to XN | rise | 197.9 | 293.6 | 179.0 | 277.7 | 2.53 | 2.07 |
+| B to XN | fall | 120.1 | 168.9 | 91.5 | 154.1 | 2.58 | 1.99 |
 
 ## 5 Leakage
 
@@ -85,6 +85,6 @@ Every figure above comes from one of these runs.
 
 | figures | run |
 |---|---|
-| sections 3 to 5, typ_1p20V_25C | `python3 -m zc.char zc_xnxo2_1 zc_cinv_2 zc_fa20c_1 --workers 2` on build/extracted/zc_xnxo2_1.spice |
-| sections 3 to 5, slow_1p08V_125C | `python3 -m zc.char zc_xnxo2_1 zc_cinv_2 zc_fa20c_1 --workers 2` on build/extracted/zc_xnxo2_1.spice |
+| sections 3 to 5, typ_1p20V_25C | `python3 -m zc.char zc_xnxo2_1 zc_cinv_2 zc_fa20c_1` on build/extracted/zc_xnxo2_1.spice |
+| sections 3 to 5, slow_1p08V_125C | `python3 -m zc.char zc_xnxo2_1 zc_cinv_2 zc_fa20c_1` on build/extracted/zc_xnxo2_1.spice |
 | section 6 | `signoff sim signoff/zc.toml pass_levels` on the extracted netlists |
