@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# benches/walk_accuracy.py  walk decks against a 1 ps reference step
+# benches/walk_accuracy.py  walk decks against a 0.5 ps reference step
 # =============================================================================
 
 import argparse
@@ -16,7 +16,7 @@ from zc.char.corners import CornerError, pick_corners, read_corners
 from zc.char.runs import Pool, RunError
 
 RUNS = Path("build/walk_accuracy")
-REFERENCE_STEP_NS = 0.001
+REFERENCE_STEP_NS = 0.0005
 LIMIT = 0.01
 
 
@@ -25,13 +25,14 @@ class AccuracyError(RuntimeError):
 
 
 def reference(deck):
-    # the same deck with every step held to 1 ps
+    # Every step is held to 0.5 ps, because at 1 ps a reference at the fast
+    # corner stopped with "Timestep too small" at an input edge.
     found = [k for k, line in enumerate(deck.lines) if line.startswith(".tran ")]
     if len(found) != 1:
         raise AccuracyError(f"{deck.name}: {len(found)} .tran lines")
     stop = deck.lines[found[0]].split()[2]
-    copy = decks.Deck(deck.name + ".ref", deck.title + ", 1 ps step", list(deck.lines), dict(deck.labels),
-                      kind=deck.kind)
+    copy = decks.Deck(deck.name + ".ref", f"{deck.title}, {REFERENCE_STEP_NS * 1000:g} ps step", list(deck.lines),
+                      dict(deck.labels), kind=deck.kind)
     copy.lines[found[0]] = f".tran {REFERENCE_STEP_NS}n {stop} 0 {REFERENCE_STEP_NS}n"
     return copy
 

@@ -265,6 +265,16 @@ The bit with S isolated and the group gate that the whole-path study weighed wou
 The budget is not met, and it stands in the pending list as the miss characterisation_budget,
 with the figures above (design review S3, F5, D5). The levers that ease no limit are fewer
 refinement loads where a table is already smooth, and sharing the screening runs of the full
-adder with the slice where its netlist repeats them, each checked against the 1 ps reference of
-benches/walk_accuracy.py. Thinning the breakpoints further broke the 1% limit of that bench
-(MARKS_PER_RAMP of 20 gave 2.99%, MARK_RATIO of 1.3 gave 3.07%).
+adder with the slice where its netlist repeats them, each checked against the reference of
+benches/walk_accuracy.py, which holds every step to 0.5 ps. Thinning the breakpoints further broke
+the 1% limit of that bench (MARKS_PER_RAMP of 20 gave 2.99%, MARK_RATIO of 1.3 gave 3.07%).
+
+The same bench (``python3 benches/walk_accuracy.py CELL --corner CORNER --loads 0.001 0.0234
+--workers 2``, for both cells at typ and fast) shows that the walks put too few time points on a
+sharp output edge in the middle of a slow input ramp, where only the even marks of the ramp fall. The COUT_N transitions of
+zc_cinv_2 are off by up to 5.5% at typ (64.0 ps against 60.6 ps at 1 fF) and 18.0% at fast
+(38.1 ps against 32.3 ps), and the B arcs of zc_xnxo2_1 at fast by up to 14.5% (a delay of
+1.35 ps against 1.18 ps) and 9.0% (45.6 ps against 50.1 ps), all at 1 fF and the two slowest input
+transitions. A largest step of 5 ps at every load brought zc_cinv_2 to 3.15% and zc_xnxo2_1 to
+6.7% at fast, for 1.3 to 1.9 times the ngspice time, so no setting was taken. The cases stand in
+the pending list as the misses walk_accuracy_cinv and walk_accuracy_fast.

@@ -350,8 +350,11 @@ specification and the changed plan alone and showed five faults, each now fixed 
      - zc/char fits the window to every screened settle time for each cell and corner, and
        fails a point whose output or listed node ends its window off its rail
        (tests/test_char_walks.py, test_walk_still_moving_at_the_window_end_fails). The check
-       against a 1 ps reference is benches/walk_accuracy.py, run on zc_xnxo2_1 at typ; the slice
-       at slow follows with it (build step 4).
+       against a reference step of 0.5 ps is benches/walk_accuracy.py, run on zc_xnxo2_1 and
+       zc_cinv_2 at typ and fast, where a step of 1 ps once stopped a reference at fast. Sharp
+       output edges inside slow input ramps break the 1% limit (zc_cinv_2 up to 5.5% at typ and
+       18% at fast, the B arcs of zc_xnxo2_1 up to 14.5% at fast), and the cases stand in the
+       pending list as misses. The slice at slow follows (build step 4).
    * - C4
      - The release column of the budget summed to exactly 60 minutes and left out the third
        accumulator flow.

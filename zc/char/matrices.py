@@ -8,11 +8,12 @@ import json
 import math
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from zc import truth
 from zc.char.corners import CornerError, pick_corners, read_corners
+from zc.char.decks import Deck
 from zc.char.grid import DELAY_SHARE, SLEWS_NS, full_ramp
 from zc.char.logs import LogError, parse_log
 from zc.char.runs import Pool, RunError
@@ -145,24 +146,6 @@ def check_walk(walk, count):
 # -- Deck ----------------------------------------------------------------------
 
 @dataclass
-class Deck:
-    name: str
-    title: str
-    lines: list = field(default_factory=list)
-    labels: dict = field(default_factory=dict)
-    where: str = ""
-
-    def measure(self, label, body, meaning):
-        if label in self.labels:
-            raise MatrixError(f"{self.name}: label {label} written twice")
-        self.labels[label] = meaning
-        self.lines.append(f".meas tran {label} {body}")
-
-    def text(self):
-        return "\n".join([f"* {self.title}", *self.lines, ".end", ""])
-
-
-@dataclass
 class Walk:
     cell: Cell
     corner: object
@@ -280,7 +263,7 @@ def walk_deck(plan):
             if old == new:
                 continue
             edge = "rise" if new else "fall"
-            deck.measure(f"zcmd_{output.lower()}_{before}_{after}",
+            deck.measure("tran", f"zcmd_{output.lower()}_{before}_{after}",
                          f"trig v({trigger}) val='{DELAY_SHARE}*vdd' td={start}n {trigger_edge}=1 "
                          f"targ v({output.lower()}) val='{DELAY_SHARE}*vdd' td={start}n {edge}=1",
                          ("delay", output, before, after, step))
@@ -289,7 +272,7 @@ def walk_deck(plan):
     for step in range(len(plan.pairs) + 1):
         vector = plan.walk[step]
         for output in cell.outputs:
-            deck.measure(f"zcmv_{output.lower()}_w{step}",
+            deck.measure("tran", f"zcmv_{output.lower()}_w{step}",
                          f"find v({output.lower()}) at={number(plan.edge_start(step))}n",
                          ("rest", output, vector, step))
 
