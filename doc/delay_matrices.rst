@@ -31,14 +31,18 @@ cannot see it.
 
 The netlist is written by klayout-pex 0.6.12 with its 2.5D engine in capacitance mode. It runs in
 its own Python 3.12 venv (build/kpex-venv, made by ``make setup`` from kpex-requirements.txt).
-``make kpex`` runs ``python3 -m zc.kpex zc_fa20c_1``, which calls the following command and writes
-build/kpex/zc_fa20c_1.spice.
+``make kpex`` runs ``python3 -m zc.kpex CELL`` for every cell. For zc_fa20c_1 it calls the
+following command and writes build/kpex/zc_fa20c_1.spice.
 
 ::
 
     kpex extract --pdk ihp-sg13g2 --2.5D --threads 1 --gds build/gds/zc_fa20c_1.gds
-        --schematic cells/zc_fa20c_1/zc_fa20c_1.cdl --cell zc_fa20c_1
+        --schematic build/kpex/zc_fa20c_1.run/zc_fa20c_1.fingers.cdl --cell zc_fa20c_1
         --out-dir build/kpex/zc_fa20c_1.run
+
+The schematic it reads is cells/zc_fa20c_1/zc_fa20c_1.cdl with every device of several fingers
+written as one device a finger, because klayout-pex runs the kit's LVS with device combining off.
+zc_fa20c_1 has no such device, so its copy holds the same devices.
 
 zc/kpex.py removes the old netlist before the run and writes a new one only when every check below
 passes. The subcircuit keeps the schematic's port order (A B CIN_N S COUT_N VDD VSS), and
