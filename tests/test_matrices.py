@@ -435,7 +435,8 @@ def test_two_fingers_become_two_devices_of_half_the_width(tmp_path):
 
 
 @pytest.mark.parametrize("line", ["MN0 Y A VSS VSS sg13_lv_nmos w=1.48u l=130n ng=1.5",
-                                  "MN0 Y A VSS VSS sg13_lv_nmos l=130n ng=2"])
+                                  "MN0 Y A VSS VSS sg13_lv_nmos l=130n ng=2",
+                                  "MN0 Y A VSS VSS sg13_lv_nmos w=1.48u l=130n ng=2 stray"])
 def test_a_device_whose_fingers_cannot_be_split_fails(line):
     with pytest.raises(kpex.KpexError):
         kpex.split_fingers(f".SUBCKT bad A Y VSS\n{line}\n.ENDS\n")

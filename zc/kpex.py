@@ -120,13 +120,18 @@ def read_subcircuit(path, name):
     return found
 
 
-def device(path, words):
+def device_parameters(path, words):
     parameters = {}
     for word in words[6:]:
         if "=" not in word:
             raise KpexError(f"{path}: device {words[0]} has a stray word {word!r}")
         key, value = word.split("=", 1)
         parameters[key.lower()] = value
+    return parameters
+
+
+def device(path, words):
+    parameters = device_parameters(path, words)
     for key in ("w", "l"):
         if key not in parameters:
             raise KpexError(f"{path}: device {words[0]} gives no {key}")
@@ -156,8 +161,7 @@ def split_fingers(text):
         if words[0][0].lower() not in "mx" or len(words) < 6 or words[5] not in MODELS:
             lines.append(line)
             continue
-        parameters = [word.split("=", 1) for word in words[6:] if "=" in word]
-        values = {key.lower(): value for key, value in parameters}
+        values = device_parameters("the schematic", words)
         fingers = spice_number(values.get("ng", "1"))
         if fingers != int(fingers) or fingers < 1:
             raise KpexError(f"device {words[0]} has ng={values['ng']}")
