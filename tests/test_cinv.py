@@ -2,7 +2,9 @@
 # tests/test_cinv.py  zc_cinv_2 layout: pins, antenna areas, width limits
 # =============================================================================
 
+import importlib.util
 import re
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -16,11 +18,15 @@ from zc.pcells import devices as dv
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "zc_cinv_2"
 SIGNALS = ("CIN_N", "COUT", "COUT_N")
+PARAMETERS = ("wn", "wp", "wn_inner", "wp_inner")
 
-# Widths of the sizing sweep ("zc_cinv_2 sizing", section 3), first inverter then second
-SWEPT = [(1.48, 2.24, 1.48, 2.24), (0.74, 1.12, 1.48, 2.24), (1.10, 1.68, 1.48, 2.24),
-         (1.10, 2.24, 1.48, 2.24), (1.48, 1.68, 1.48, 2.24), (1.48, 2.24, 1.10, 2.24),
-         (1.48, 2.24, 1.48, 1.68)]
+spec = importlib.util.spec_from_file_location("size_cinv", ROOT / "benches" / "size_cinv.py")
+size_cinv = importlib.util.module_from_spec(spec)
+sys.modules["size_cinv"] = size_cinv
+spec.loader.exec_module(size_cinv)
+
+# Inner inverters of the sizing sweep that fit one finger ("zc_cinv_2 sizing", section 3)
+SWEPT = [(1.48, 2.24, sizing.inner_n, sizing.inner_p) for sizing in size_cinv.SIZINGS if sizing.fits_row]
 
 
 def pin_block(text, name):
@@ -43,8 +49,7 @@ def drawn_lef(folder, widths):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(CELL)
-    variant = layout.create_cell("zc_cinv", pcells.library().name(),
-                                 dict(zip(("wn1", "wp1", "wn2", "wp2"), widths)))
+    variant = layout.create_cell("zc_cinv", pcells.library().name(), dict(zip(PARAMETERS, widths)))
     top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
     top.flatten(True)
     path = folder / f"{CELL}.gds"
@@ -59,37 +64,42 @@ def cell_lef(tmp_path_factory):
 
 
 # -- Antenna areas by hand -----------------------------------------------------
-# Two fingers a device, every gate 0.13 um long. A drain column between two
-# gates is 0.38 um of Activ (two 0.11 um contact-to-gate spaces and a contact).
+# Every gate is 0.13 um long. An output drain column between two gates is
+# 0.38 um of Activ (two 0.11 um contact-to-gate spaces and a contact), and the
+# inner drain is no pin.
 
-def test_cin_n_gate_area_is_the_first_inverter(cell_lef):
+def test_cin_n_gate_area_is_all_three_inverters(cell_lef):
     _, params = pcells.VARIANTS[CELL]
-    hand = (params["wn1"] + params["wp1"]) * dv.GATE_LENGTH
-    assert hand == pytest.approx((1.48 + 2.24) * 0.13)
+    hand = (params["wn"] + params["wp"] + params["wn_inner"] + params["wp_inner"]) * dv.GATE_LENGTH
+    assert hand == pytest.approx((1.48 + 2.24 + 0.74 + 1.12) * 0.13)
     assert antenna(pin_block(cell_lef, "CIN_N")) == pytest.approx({"GATE": hand}, abs=1e-4)
 
 
-def test_cout_gate_and_drain_areas(cell_lef):
+@pytest.mark.parametrize("pin", ["COUT", "COUT_N"])
+def test_outputs_are_drains_only(cell_lef, pin):
     _, params = pcells.VARIANTS[CELL]
     assert 2 * dv.CONT_TO_GATE + dv.CONT_SIZE == pytest.approx(0.38)
-    found = antenna(pin_block(cell_lef, "COUT"))
-    assert found["GATE"] == pytest.approx((params["wn2"] + params["wp2"]) * 0.13, abs=1e-4)
-    assert found["DIFF"] == pytest.approx(0.38 * (params["wn1"] + params["wp1"]) / 2, abs=1e-4)
-
-
-def test_cout_n_is_drain_only(cell_lef):
-    _, params = pcells.VARIANTS[CELL]
-    assert antenna(pin_block(cell_lef, "COUT_N")) == pytest.approx(
-        {"DIFF": 0.38 * (params["wn2"] + params["wp2"]) / 2}, abs=1e-4)
+    assert antenna(pin_block(cell_lef, pin)) == pytest.approx(
+        {"DIFF": 0.38 * (params["wn"] + params["wp"]) / 2}, abs=1e-4)
 
 
 def test_variant_widths_follow_the_schematic():
     text = (ROOT / "cells" / CELL / f"{CELL}.cdl").read_text()
-    widths = {fields[0]: float(re.search(r"w=([\d.]+)u", line).group(1))
-              for line in text.splitlines() if (fields := line.split()) and fields[0].startswith("M")}
+    widths = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("M"):
+            value, unit = re.search(r"w=([\d.]+)(n|u)", line).groups()
+            widths[fields[0]] = round(float(value) * (1e-3 if unit == "n" else 1.0), 4)
     _, params = pcells.VARIANTS[CELL]
-    assert (params["wn1"], params["wp1"], params["wn2"], params["wp2"]) == \
-        (widths["MN0"], widths["MP0"], widths["MN1"], widths["MP1"])
+    assert (params["wn"], params["wp"]) == (widths["MN0"], widths["MP0"]) == (widths["MN2"], widths["MP2"])
+    assert (params["wn_inner"], params["wp_inner"]) == (widths["MN1"], widths["MP1"])
+
+
+def test_bench_row_is_the_drawn_finger():
+    _, params = pcells.VARIANTS[CELL]
+    assert (size_cinv.ROW_N_UM, size_cinv.ROW_P_UM) == (params["wn"] / 2, params["wp"] / 2)
+    assert (size_cinv.OUTPUT_N_UM, size_cinv.OUTPUT_P_UM) == (params["wn"], params["wp"])
 
 
 # -- Pins at every swept width -------------------------------------------------
@@ -97,30 +107,34 @@ def test_variant_widths_follow_the_schematic():
 @pytest.mark.parametrize("widths", SWEPT)
 def test_pins_reach_two_tracks_at_swept_widths(tmp_path, widths):
     text = drawn_lef(tmp_path, widths)
-    assert "  SIZE 2.88 BY 3.78 ;\n" in text
+    assert "  SIZE 3.36 BY 3.78 ;\n" in text
     for name in SIGNALS:
         reached = tp.tracks_reached(rects(pin_block(text, name)), cinv.SITES * tp.SITE_WIDTH)
         assert len(reached) >= tp.PIN_TRACKS, (name, reached)
-    first = antenna(pin_block(text, "CIN_N"))["GATE"]
-    assert first == pytest.approx((widths[0] + widths[1]) * 0.13, abs=1e-4)
+    gate = antenna(pin_block(text, "CIN_N"))["GATE"]
+    assert gate == pytest.approx(sum(widths) * 0.13, abs=1e-4)
 
 
-def test_six_sites_against_kit_cells():
+def test_seven_sites_against_kit_cells():
     kit = tp.KIT_LEF.read_text()
     sizes = {name: float(re.search(rf"^MACRO {name}\n.*?SIZE ([\d.]+) BY", kit, re.S | re.M).group(1))
              for name in ("sg13g2_inv_2", "sg13g2_buf_2")}
     assert {name: round(width / tp.SITE_WIDTH) for name, width in sizes.items()} == \
         {"sg13g2_inv_2": 4, "sg13g2_buf_2": 5}
-    assert cinv.SITES == 6
+    assert cinv.SITES == 7
 
 
 # -- Width limits --------------------------------------------------------------
 
 @pytest.mark.parametrize("widths, message", [
-    ((1.48, 2.24, 1.50, 2.24), "nMOS fingers wider than 0.74"),
-    ((1.48, 2.26, 1.48, 2.24), "pMOS fingers wider than 1.12"),
-    ((0.68, 1.12, 1.48, 2.24), "nMOS fingers too narrow"),
-    ((1.48, 2.24, 1.48, 1.08), "pMOS fingers too narrow"),
+    ((1.41, 2.24, 0.70, 1.12), "nMOS fingers narrower than 0.715"),
+    ((1.92, 2.24, 0.74, 1.12), "nMOS fingers wider than 0.955"),
+    ((1.48, 2.04, 0.74, 1.00), "pMOS fingers narrower than 1.030"),
+    ((1.48, 2.50, 0.74, 1.12), "pMOS fingers wider than 1.240"),
+    ((1.48, 2.24, 0.28, 1.12), "inner nMOS narrower than 0.30"),
+    ((1.48, 2.24, 0.74, 0.28), "inner pMOS narrower than 0.30"),
+    ((1.48, 2.24, 0.76, 1.12), "inner nMOS of 0.760 um is wider"),
+    ((1.48, 2.24, 0.74, 1.14), "inner pMOS of 1.140 um is wider"),
 ])
 def test_widths_just_past_a_limit_fail(widths, message):
     layout = db.Layout()
@@ -128,7 +142,7 @@ def test_widths_just_past_a_limit_fail(widths, message):
         cinv.draw(layout, layout.create_cell("toy"), *widths)
 
 
-@pytest.mark.parametrize("widths", [(1.48, 2.24, 1.48, 2.24), (0.70, 1.10, 0.70, 1.10)])
+@pytest.mark.parametrize("widths", [(1.43, 2.06, 0.30, 0.30), (1.91, 2.48, 0.95, 1.24), (1.48, 2.24, 0.74, 1.12)])
 def test_widths_at_a_limit_draw(widths):
     layout = db.Layout()
     cinv.draw(layout, layout.create_cell("toy"), *widths)

@@ -15,7 +15,7 @@ LIBRARY = "ZC"
 
 VARIANTS = {
     "zc_xnxo2_1": ("zc_xnxo2", {"wn": 0.40, "wp": 0.62, "wn_inv": 0.74, "wp_inv": 1.12}),
-    "zc_cinv_2":  ("zc_cinv", {"wn1": 1.48, "wp1": 2.24, "wn2": 1.48, "wp2": 2.24}),
+    "zc_cinv_2":  ("zc_cinv", {"wn": 1.48, "wp": 2.24, "wn_inner": 0.74, "wp_inner": 1.12}),
     "zc_fa20c_1": ("zc_fa20c", {"wn": 0.40, "wp": 0.62, "wn_inv": 0.74, "wp_inv": 1.12,
                                 "wn_sum": 0.40, "wp_sum": 0.62, "wn_carry": 0.74, "wp_carry": 1.12}),
 }

@@ -8,49 +8,50 @@ from zc import template as tp
 from zc.pcells import devices as dv
 
 # -- Floorplan -----------------------------------------------------------------
-# One diffusion strip a row. Columns and gates read VSS CIN_N COUT CIN_N VSS
-# COUT COUT_N COUT VSS in the nMOS row and the same with VDD in the pMOS row,
-# so the two inverters of two fingers share the middle supply column.
+# One diffusion strip a row. Columns and gates read CIN CIN_N VSS CIN_N COUT
+# CIN_N VSS CIN COUT_N CIN VSS in the nMOS row and the same with VDD in the
+# pMOS row: the inner inverter (one finger) drives CIN at the left edge, and
+# the COUT and COUT_N inverters (two fingers each) share the middle supply
+# column. The three CIN_N gates are joined by poly in the channel and
+# contacted over the first supply column.
 #
-# CIN_N crosses the COUT drain column on a Metal1 lane in the channel to reach
-# two tracks, so COUT leaves its drains on one lane below and one above it and
-# joins them on the second inverter's gate contact, right of the middle column.
-# The middle column's contacts keep away from the channel for those two lanes.
+# CIN must reach its gates at the far end, past both outputs, so it runs over
+# the middle of the pMOS row: every drain there has one contact at the
+# channel and every supply column one contact at the rail. COUT leaves the
+# channel to the CIN_N pin by moving one column right, on short lanes at the
+# top of the nMOS row and at the foot of the pMOS row.
 
-SITES = 6
+SITES = 7
 FINGERS = 2
 
 GATE_TO_CONT = dv.CONT_TO_GATE + (dv.CONT_SIZE + dv.GATE_LENGTH) / 2
 
-C0 = 0.42                  # VSS and VDD
-G1 = C0 + GATE_TO_CONT     # CIN_N
-C1 = G1 + GATE_TO_CONT     # COUT
+C0 = 0.42                  # CIN, inner drain
+G1 = C0 + GATE_TO_CONT     # CIN_N, inner
+C1 = G1 + GATE_TO_CONT     # VSS and VDD
 G2 = C1 + GATE_TO_CONT     # CIN_N
-C2 = G2 + GATE_TO_CONT     # VSS and VDD, shared
-G3 = C2 + GATE_TO_CONT     # COUT
-C3 = G3 + GATE_TO_CONT     # COUT_N
-G4 = C3 + GATE_TO_CONT     # COUT
-C4 = G4 + GATE_TO_CONT     # VSS and VDD
-X_JOIN = G2 + dv.GATE_LENGTH / 2 + dv.POLY_SPACE + dv.POLY_PAD / 2   # COUT gate contact
+C2 = G2 + GATE_TO_CONT     # COUT
+G3 = C2 + GATE_TO_CONT     # CIN_N
+C3 = G3 + GATE_TO_CONT     # VSS and VDD, shared
+G4 = C3 + GATE_TO_CONT     # CIN
+C4 = G4 + GATE_TO_CONT     # COUT_N
+G5 = C4 + GATE_TO_CONT     # CIN
+C5 = G5 + GATE_TO_CONT     # VSS and VDD
+X_CIN = G5 + dv.GATE_LENGTH / 2 + dv.POLY_PAD / 2   # CIN gate contact, right of G5
 
 # -- Heights -------------------------------------------------------------------
 
-N_TOP = 1.22
-P_BOTTOM = 2.18
 N_FLOOR = 0.48             # nMOS clear of the tap's pSD (pSD.j)
 P_CEILING = 3.30           # pMOS inside pSD (pSD.i)
-LANE_LOW = (1.33, 1.54)    # COUT, and the COUT_N stub
-LANE_MID = (1.72, 1.93)    # CIN_N
-LANE_HIGH = (2.11, 2.27)   # COUT
-Y_JOIN = 1.80              # COUT gate contact
+NWELL_ENCLOSE = 0.31       # NW.c and NW.d
+Y_PAD = 1.70               # gate contacts in the channel
 
 # -- Pin reach, um -------------------------------------------------------------
 # Each pin holds a Via1 footprint on two site-edge tracks.
 
-CIN_N_SPAN = (0.335, 1.105)    # tracks 0.48 and 0.96
-COUT_LEFT = 0.815              # tracks 0.96 and 1.44 on the low lane
-COUT_N_RIGHT = 2.545           # track 2.40 on the stub
-COUT_N_LEFT = 1.815            # track 1.92 on the widened nMOS drain
+CIN_N_SPAN = (0.68, 1.69)      # tracks 0.96 and 1.44, between the CIN and COUT columns
+COUT_SPAN = (0.815, 2.065)     # tracks 0.96, 1.44 and 1.92
+COUT_N_SPAN = (2.245, 3.025)   # tracks 2.40 and 2.88
 
 HALF_M1 = dv.METAL1_WIDTH / 2
 HALF_GATE = dv.GATE_LENGTH / 2
@@ -58,44 +59,61 @@ HALF_CONT = dv.CONT_SIZE / 2
 ISLAND = HALF_CONT + dv.ACTIV_ENCLOSE_CONT
 STEP = HALF_GATE + dv.POLY_TO_ACTIV
 CAP = dv.METAL1_ENDCAP
+ENCLOSE = dv.ACTIV_ENCLOSE_CONT
+PIN_HEIGHT = tp.VALUES["via1_m1_short"]
 
-# a shared contact needs this much Activ beyond a COUT lane's edge
-SHARED_ROOM = dv.METAL1_SPACE + CAP + dv.CONT_SIZE + dv.ACTIV_ENCLOSE_CONT
+# Least finger heights: a supply contact, a Metal1 space and the pin lane
+# centred on the top drain contact in an nMOS finger; a drain contact, the CIN
+# lane and a supply contact in a pMOS finger, a Metal1 space apart.
+N_LEAST = ENCLOSE + dv.CONT_SIZE + CAP + dv.METAL1_SPACE + PIN_HEIGHT / 2 + HALF_CONT + ENCLOSE
+P_LEAST = 2 * (ENCLOSE + dv.CONT_SIZE) + CAP + 2 * dv.METAL1_SPACE + dv.METAL1_WIDTH
+P_MOST = P_CEILING - tp.VALUES["nwell_bottom"] - NWELL_ENCLOSE
+
+# The nMOS pin lanes stay a Metal1 space below the CIN gate contact, which is
+# closer than the NWell edge.
+N_MOST = min(tp.VALUES["nwell_bottom"] - NWELL_ENCLOSE,
+             Y_PAD - CAP - dv.METAL1_SPACE + ENCLOSE - PIN_HEIGHT / 2) - N_FLOOR
+INNER_LEAST = 2 * ENCLOSE + dv.CONT_SIZE
 
 
 class Cinv(db.PCellDeclarationHelper):
 
     def __init__(self):
         super().__init__()
-        self.param("wn1", self.TypeDouble, "first inverter nMOS width (um)", default=1.48)
-        self.param("wp1", self.TypeDouble, "first inverter pMOS width (um)", default=2.24)
-        self.param("wn2", self.TypeDouble, "second inverter nMOS width (um)", default=1.48)
-        self.param("wp2", self.TypeDouble, "second inverter pMOS width (um)", default=2.24)
+        self.param("wn", self.TypeDouble, "output inverter nMOS width (um)", default=1.48)
+        self.param("wp", self.TypeDouble, "output inverter pMOS width (um)", default=2.24)
+        self.param("wn_inner", self.TypeDouble, "inner inverter nMOS width (um)", default=0.74)
+        self.param("wp_inner", self.TypeDouble, "inner inverter pMOS width (um)", default=1.12)
 
     def display_text_impl(self):
-        return f"zc_cinv wn1={self.wn1} wp1={self.wp1} wn2={self.wn2} wp2={self.wp2}"
+        return f"zc_cinv wn={self.wn} wp={self.wp} wn_inner={self.wn_inner} wp_inner={self.wp_inner}"
 
     def produce_impl(self):
-        draw(self.layout, self.cell, self.wn1, self.wp1, self.wn2, self.wp2)
+        draw(self.layout, self.cell, self.wn, self.wp, self.wn_inner, self.wp_inner)
 
 
-def contacts(canvas, x, bottom, top):
-    """Contacts of one column kept between bottom and top, and the Metal1 span over them."""
-    enclose = dv.ACTIV_ENCLOSE_CONT
-    return dv.diffusion_contacts(canvas, x, bottom - enclose, top + enclose)
+def check(n_finger, p_finger, wn_inner, wp_inner):
+    for name, finger, least, most in (("nMOS", n_finger, N_LEAST, N_MOST), ("pMOS", p_finger, P_LEAST, P_MOST)):
+        if finger < least - 1e-9:
+            raise ValueError(f"{name} fingers narrower than {least:.3f} um leave no room for the lanes")
+        if finger > most + 1e-9:
+            raise ValueError(f"{name} fingers wider than {most:.3f} um leave too little channel")
+    for name, width, finger in (("nMOS", wn_inner, n_finger), ("pMOS", wp_inner, p_finger)):
+        if width < INNER_LEAST - 1e-9:
+            raise ValueError(f"inner {name} narrower than {INNER_LEAST:.2f} um holds no contact")
+        if width > finger + 1e-9:
+            raise ValueError(f"inner {name} of {width:.3f} um is wider than an output finger")
 
 
-def draw(layout, cell, wn1, wp1, wn2, wp2):
-    n_finger1, p_finger1, n_finger2, p_finger2 = (round(w / FINGERS, 4)
-                                                  for w in (wn1, wp1, wn2, wp2))
-    if max(n_finger1, n_finger2) > N_TOP - N_FLOOR + 1e-9:
-        raise ValueError(f"nMOS fingers wider than {N_TOP - N_FLOOR:.2f} um reach the tap's pSD")
-    if max(p_finger1, p_finger2) > P_CEILING - P_BOTTOM + 1e-9:
-        raise ValueError(f"pMOS fingers wider than {P_CEILING - P_BOTTOM:.2f} um leave pSD")
-    if min(n_finger1, n_finger2) < N_TOP - LANE_LOW[0] + SHARED_ROOM - 1e-9:
-        raise ValueError("nMOS fingers too narrow for a shared VSS contact clear of the COUT lane")
-    if min(p_finger1, p_finger2) < LANE_HIGH[1] - P_BOTTOM + SHARED_ROOM - 1e-9:
-        raise ValueError("pMOS fingers too narrow for a shared VDD contact clear of the COUT lane")
+def one_contact(canvas, x, y):
+    """One contact whose lowest edge is at y; returns its span."""
+    dv.contact(canvas, x, y + HALF_CONT)
+    return y, y + dv.CONT_SIZE
+
+
+def draw(layout, cell, wn, wp, wn_inner, wp_inner):
+    n_finger, p_finger = round(wn / FINGERS, 4), round(wp / FINGERS, 4)
+    check(n_finger, p_finger, wn_inner, wp_inner)
 
     canvas = dv.Canvas(layout, cell)
     width = SITES * tp.SITE_WIDTH
@@ -103,71 +121,74 @@ def draw(layout, cell, wn1, wp1, wn2, wp2):
     dv.rail_pins(canvas, width)
 
     # -- Islands -----------------------------------------------------------------
-    # Where one inverter is wider its Activ steps back from the other's gate.
-    n_bottom1, n_bottom2 = N_TOP - n_finger1, N_TOP - n_finger2
-    p_top1, p_top2 = P_BOTTOM + p_finger1, P_BOTTOM + p_finger2
-    n_right1 = G3 - STEP if n_finger1 > n_finger2 else C2 + ISLAND
-    n_left2 = G2 + STEP if n_finger2 > n_finger1 else C2 - ISLAND
-    p_right1 = G3 - STEP if p_finger1 > p_finger2 else C2 + ISLAND
-    p_left2 = G2 + STEP if p_finger2 > p_finger1 else C2 - ISLAND
-    canvas.box(tp.ACTIV, C0 - ISLAND, n_bottom1, n_right1, N_TOP)
-    canvas.box(tp.ACTIV, n_left2, n_bottom2, C4 + ISLAND, N_TOP)
-    canvas.box(tp.ACTIV, C0 - ISLAND, P_BOTTOM, p_right1, p_top1)
-    canvas.box(tp.ACTIV, p_left2, P_BOTTOM, C4 + ISLAND, p_top2)
-
-    # -- Diffusion contacts ------------------------------------------------------
-    n_span = {x: dv.diffusion_contacts(canvas, x, n_bottom1, N_TOP) for x in (C0, C1)}
-    n_span[C3] = dv.diffusion_contacts(canvas, C3, n_bottom2, N_TOP)
-    p_span = {x: dv.diffusion_contacts(canvas, x, P_BOTTOM, p_top1) for x in (C0, C1)}
-    p_span.update({x: dv.diffusion_contacts(canvas, x, P_BOTTOM, p_top2) for x in (C3, C4)})
-
-    # Supply contacts under the low lane and over the high lane stay a Metal1
-    # space from them: the shared column under and over COUT, the last one
-    # under the COUT_N stub.
-    enclose = dv.ACTIV_ENCLOSE_CONT
-    clear_low = min(N_TOP - enclose, LANE_LOW[0] - dv.METAL1_SPACE - CAP)
-    clear_high = max(P_BOTTOM + enclose, LANE_HIGH[1] + dv.METAL1_SPACE + CAP)
-    n_span[C2] = contacts(canvas, C2, max(n_bottom1, n_bottom2) + enclose, clear_low)
-    n_span[C4] = contacts(canvas, C4, n_bottom2 + enclose, clear_low)
-    p_span[C2] = contacts(canvas, C2, clear_high, min(p_top1, p_top2) - enclose)
-
-    # supply columns
-    for x in (C0, C2, C4):
-        dv.metal1(canvas, x - HALF_M1, 0, x + HALF_M1, n_span[x][1] + CAP)
-        dv.metal1(canvas, x - HALF_M1, p_span[x][0] - CAP, x + HALF_M1, tp.ROW_HEIGHT)
+    # Every finger keeps its rail-side edge. Where the inner finger is the
+    # shorter, the output Activ beyond it steps back from G1.
+    n_top = N_FLOOR + n_finger
+    p_bottom = P_CEILING - p_finger
+    n_inner_top = N_FLOOR + wn_inner
+    p_inner_bottom = P_CEILING - wp_inner
+    n_left = C1 - ISLAND if n_finger <= wn_inner + 1e-9 else G1 + STEP
+    p_left = C1 - ISLAND if p_finger <= wp_inner + 1e-9 else G1 + STEP
+    canvas.box(tp.ACTIV, C0 - ISLAND, N_FLOOR, C1 + ISLAND, n_inner_top)
+    canvas.box(tp.ACTIV, n_left, N_FLOOR, C5 + ISLAND, n_top)
+    canvas.box(tp.ACTIV, C0 - ISLAND, p_inner_bottom, C1 + ISLAND, P_CEILING)
+    canvas.box(tp.ACTIV, p_left, p_bottom, C5 + ISLAND, P_CEILING)
 
     # -- Gates ---------------------------------------------------------------------
-    for x in (G1, G2):
-        dv.gate(canvas, x, n_bottom1 - dv.GATE_ENDCAP, p_top1 + dv.GATE_ENDCAP)
-    for x in (G3, G4):
-        dv.gate(canvas, x, n_bottom2 - dv.GATE_ENDCAP, p_top2 + dv.GATE_ENDCAP)
+    for x in (G1, G2, G3, G4, G5):
+        dv.gate(canvas, x, N_FLOOR - dv.GATE_ENDCAP, P_CEILING + dv.GATE_ENDCAP)
 
-    # CIN_N: one wide poly bar over the COUT column, contacted under the pin
-    y_mid = sum(LANE_MID) / 2
+    # Each bar is as tall as a contact pad, so no poly notch opens beside the pad.
     pad = dv.POLY_PAD / 2
-    canvas.box(tp.GATPOLY, G1 - HALF_GATE, y_mid - pad, G2 + HALF_GATE, y_mid + pad)
-    dv.contact(canvas, C1, y_mid)
+    canvas.box(tp.GATPOLY, G1 - HALF_GATE, Y_PAD - pad, G3 + HALF_GATE, Y_PAD + pad)
+    dv.contact(canvas, C1, Y_PAD)
+    canvas.box(tp.GATPOLY, G4 - HALF_GATE, Y_PAD - pad, X_CIN + pad, Y_PAD + pad)
+    dv.contact(canvas, X_CIN, Y_PAD)
 
-    # COUT: gate contact beside G3, poly on to G4 over the COUT_N column
-    dv.poly_contact(canvas, X_JOIN, Y_JOIN)
-    dv.poly_wire(canvas, X_JOIN, Y_JOIN, G4, Y_JOIN)
+    # -- Supply columns ------------------------------------------------------------
+    # One contact at the rail end of each, clear of the lanes
+    for x in (C1, C3, C5):
+        low = one_contact(canvas, x, N_FLOOR + ENCLOSE)
+        dv.metal1(canvas, x - HALF_M1, 0, x + HALF_M1, low[1] + CAP)
+        high = one_contact(canvas, x, P_CEILING - ENCLOSE - dv.CONT_SIZE)
+        dv.metal1(canvas, x - HALF_M1, high[0] - CAP, x + HALF_M1, tp.ROW_HEIGHT)
 
-    # -- COUT ----------------------------------------------------------------------
-    dv.metal1(canvas, C1 - HALF_M1, n_span[C1][0] - CAP, C1 + HALF_M1, LANE_LOW[1])
-    dv.metal1(canvas, C1 - HALF_M1, LANE_HIGH[0], C1 + HALF_M1, p_span[C1][1] + CAP)
-    dv.metal1(canvas, X_JOIN - HALF_M1, LANE_LOW[0], X_JOIN + HALF_M1, LANE_HIGH[1])
-    dv.metal1(canvas, C1 - HALF_M1, LANE_HIGH[0], X_JOIN + HALF_M1, LANE_HIGH[1])
+    # -- Output drains -------------------------------------------------------------
+    # nMOS contacts hang from the top of the finger, the top one under the pin
+    # lane; the pMOS drain has a single contact at the channel.
+    lane_low = n_top - ENCLOSE - HALF_CONT - PIN_HEIGHT / 2
+    lane = (lane_low, lane_low + PIN_HEIGHT)
+    p_contact = p_bottom + ENCLOSE
+    for x in (C2, C4):
+        y = n_top - ENCLOSE - dv.CONT_SIZE
+        lowest = y
+        while y >= N_FLOOR + ENCLOSE - 1e-9:
+            lowest = one_contact(canvas, x, y)[0]
+            y -= dv.CONTACT_PITCH
+        one_contact(canvas, x, p_contact)
+        dv.metal1(canvas, x - HALF_M1, lowest - CAP, x + HALF_M1, lane[1])
+        dv.metal1(canvas, x - HALF_M1 - CAP, p_contact, x + HALF_M1 + CAP, p_contact + dv.CONT_SIZE)
 
-    # -- COUT_N --------------------------------------------------------------------
-    # A drain of one contact is shorter than a Via1, so the widened part runs below it.
-    n_drain = n_span[C3][0] - CAP, n_span[C3][1] + CAP
-    widened = min(n_drain[0], n_drain[1] - tp.VALUES["via1_m1_long"])
-    dv.metal1(canvas, C3 - HALF_M1, widened, C3 + HALF_M1, p_span[C3][1] + CAP)
-    dv.metal1(canvas, COUT_N_LEFT, widened, C3 + HALF_M1, n_drain[1])
+    # COUT: pin lane over the nMOS drain, up the C3 line, back under the pMOS drain
+    dv.metal1(canvas, C3 - HALF_M1, lane[0], C3 + HALF_M1, p_contact + dv.CONT_SIZE)
+    dv.metal1(canvas, C2 - HALF_M1 - CAP, p_contact, C3 + HALF_M1, p_contact + dv.CONT_SIZE)
+
+    # COUT_N: straight up the channel
+    dv.metal1(canvas, C4 - HALF_M1, lane[0], C4 + HALF_M1, p_contact + dv.CONT_SIZE)
+
+    # -- CIN -----------------------------------------------------------------------
+    n_span = dv.diffusion_contacts(canvas, C0, N_FLOOR, n_inner_top)
+    p_span = dv.diffusion_contacts(canvas, C0, p_inner_bottom, P_CEILING)
+    dv.metal1(canvas, C0 - HALF_M1, n_span[0] - CAP, C0 + HALF_M1, p_span[1] + CAP)
+
+    cin_lane = p_contact + dv.CONT_SIZE + dv.METAL1_SPACE
+    cin_top = cin_lane + dv.METAL1_WIDTH
+    dv.metal1(canvas, C0 - HALF_M1, cin_lane, X_CIN + HALF_M1, cin_top)
+    dv.metal1(canvas, X_CIN - HALF_M1, Y_PAD - HALF_CONT - CAP, X_CIN + HALF_M1, cin_top)
 
     # -- Pins ----------------------------------------------------------------------
-    dv.pin(canvas, "CIN_N", CIN_N_SPAN[0], LANE_MID[0], CIN_N_SPAN[1], LANE_MID[1])
-    dv.pin(canvas, "COUT", COUT_LEFT, LANE_LOW[0], X_JOIN + HALF_M1, LANE_LOW[1])
-    dv.pin(canvas, "COUT_N", C3 - HALF_M1, LANE_LOW[0], COUT_N_RIGHT, LANE_LOW[1])
+    dv.pin(canvas, "CIN_N", CIN_N_SPAN[0], Y_PAD - PIN_HEIGHT / 2, CIN_N_SPAN[1], Y_PAD + PIN_HEIGHT / 2)
+    dv.pin(canvas, "COUT", COUT_SPAN[0], lane[0], COUT_SPAN[1], lane[1])
+    dv.pin(canvas, "COUT_N", COUT_N_SPAN[0], lane[0], COUT_N_SPAN[1], lane[1])
 
     canvas.merge()

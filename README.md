@@ -16,7 +16,7 @@ The table lists the cells drawn so far.
 |---|---|---|---|
 | zc_xnxo2_1 | X = A xor B and XN = A xnor B, the 10-T module with its inverter on B | 10 | 11 sites |
 | zc_fa20c_1 | full adder with complemented carry: S and COUT_N from A, B and CIN_N | 24 | 18 sites |
-| zc_cinv_2 | carry inverter and repeater: COUT = not CIN_N and COUT_N = CIN_N, drive 2 | 4 (8 fingers) | 6 sites |
+| zc_cinv_2 | carry inverter and repeater: COUT = not CIN_N and COUT_N = CIN_N, drive 2, each output from a stage of its own | 6 (10 fingers) | 7 sites |
 
 zc_fa20c_1 is the 20-transistor circuit of the paper with each series pair of the carry drawn as
 two parallel stacks, at the sizes that the whole-path study chose.
