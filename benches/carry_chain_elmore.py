@@ -23,6 +23,11 @@ EXTRACTED   = ("build/extracted/zc_fa20c_1.spice", "build/extracted/zc_cinv_2.sp
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 FOLDER      = ROOT / "build" / "carry_chain" / "elmore"
 
+# Repeater with its inner net brought out to a port
+REPEATER    = "zc_cinv_2"
+INNER_NET   = "cin"
+OPENED      = f"{REPEATER}_{INNER_NET}"
+
 # Loads stated for the chain bench (benches/carry_chain.sp), in fF
 NET_FF    = 1.0
 S_NET_FF  = 3.0
@@ -47,10 +52,10 @@ class ElmoreError(Exception):
 class Inputs:
     """Resistances in kOhm and capacitances in fF for one edge of the chain."""
 
-    r_first: float      # repeater's first inverter, CIN_N to COUT
-    r_drive: float      # repeater's second inverter, COUT to COUT_N
+    r_first: float      # repeater's inner inverter, CIN_N to cin
+    r_drive: float      # repeater's COUT_N inverter, cin to COUT_N
     r_gate: float       # carry transmission gate of one bit
-    c_first: float      # COUT node of the repeater
+    c_first: float      # inner node cin of the repeater
     c_drive: float      # COUT_N side of the repeater
     c_bit_in: float     # CIN_N side of one bit, S and its pass devices included
     c_bit_out: float    # COUT_N side of one bit
@@ -94,18 +99,50 @@ def check_ratio(bench_ns, estimate_ns, low=RATIO_LOW, high=RATIO_HIGH):
     return ratio
 
 
+# -- Opened repeater -----------------------------------------------------------
+
+# The first stage of the path drives the inner net cin of zc_cinv_2, which the
+# extracted cell keeps inside. The parts use a copy with cin added as a port,
+# written into the run folder, so the net is held and measured directly.
+def opened_repeater(text, source=REPEATER):
+    words = [line.lower().split() for line in text.splitlines()]
+    heads = [index for index, line in enumerate(words) if line[:2] == [".subckt", REPEATER]]
+    if len(heads) != 1:
+        raise ElmoreError(f"{source} defines {REPEATER} {len(heads)} times, not once")
+    head = heads[0]
+
+    ports = text.splitlines()[head].split()[2:]
+    if [port.upper() for port in ports] != list(PORTS[REPEATER]):
+        raise ElmoreError(f"{source}: {REPEATER} has ports {' '.join(ports)}, not {' '.join(PORTS[REPEATER])}")
+    ends = next((index for index in range(head + 1, len(words)) if words[index][:1] == [".ends"]), None)
+    if ends is None:
+        raise ElmoreError(f"{source}: {REPEATER} has no .ends")
+
+    body = text.splitlines()[head + 1:ends]
+    nodes = [line for line in words[head + 1:ends] if line and not line[0].startswith("*")]
+    if any(line[0].startswith("+") for line in nodes):
+        raise ElmoreError(f"{source}: {REPEATER} has continued lines, which the copy does not read")
+    if not any(INNER_NET in line[1:] for line in nodes):
+        raise ElmoreError(f"{source}: {REPEATER} has no net {INNER_NET}")
+
+    return "\n".join([f"* {REPEATER} from {source}, {INNER_NET} brought out",
+                      f".subckt {OPENED} {' '.join(ports)} {INNER_NET}",
+                      *body,
+                      f".ends {OPENED}", ""])
+
+
 # -- Parts deck ----------------------------------------------------------------
 
-# Edges are those of CIN_N at the chain's input: on "fall" the repeater's COUT
-# rises, its COUT_N falls and every carry gate passes a falling edge.
+# Edges are those of CIN_N at the chain's input: on "fall" the repeater's inner
+# net cin rises, its COUT_N falls and every carry gate passes a falling edge.
 DC_PARTS = {
     # name: (cell, fixed pins, swept pin, edge)
     "gate_fall":  ("zc_fa20c_1", {"A": 1, "B": 0, "CIN_N": 0}, "COUT_N", "fall"),
     "gate_rise":  ("zc_fa20c_1", {"A": 1, "B": 0, "CIN_N": 1}, "COUT_N", "rise"),
-    "drive_fall": ("zc_cinv_2", {"CIN_N": 0}, "COUT_N", "fall"),
-    "drive_rise": ("zc_cinv_2", {"CIN_N": 1}, "COUT_N", "rise"),
-    "first_fall": ("zc_cinv_2", {"CIN_N": 0}, "COUT", "rise"),
-    "first_rise": ("zc_cinv_2", {"CIN_N": 1}, "COUT", "fall"),
+    "drive_fall": (OPENED, {"CIN_N": 0, "CIN": 1}, "COUT_N", "fall"),
+    "drive_rise": (OPENED, {"CIN_N": 1, "CIN": 0}, "COUT_N", "rise"),
+    "first_fall": (OPENED, {"CIN_N": 0}, "CIN", "rise"),
+    "first_rise": (OPENED, {"CIN_N": 1}, "CIN", "fall"),
 }
 
 # Every pin of a part is held: the measured one at the bias with a small
@@ -115,13 +152,14 @@ AC_PARTS = {
     # name: (cell, {pin: level}, measured pin); level "b" is the bias, "nb" its complement
     "bit_in":  ("zc_fa20c_1", {"A": 1, "B": 0, "CIN_N": "b", "COUT_N": "b"}, "CIN_N"),
     "bit_out": ("zc_fa20c_1", {"A": 1, "B": 0, "CIN_N": "b", "COUT_N": "b"}, "COUT_N"),
-    "next":    ("zc_cinv_2", {"CIN_N": "b", "COUT": "nb", "COUT_N": "b"}, "CIN_N"),
-    "first":   ("zc_cinv_2", {"CIN_N": "nb", "COUT": "b", "COUT_N": "nb"}, "COUT"),
-    "drive":   ("zc_cinv_2", {"CIN_N": "b", "COUT": "nb", "COUT_N": "b"}, "COUT_N"),
+    "next":    (OPENED, {"CIN_N": "b", "CIN": "nb", "COUT": "nb", "COUT_N": "b"}, "CIN_N"),
+    "first":   (OPENED, {"CIN_N": "nb", "CIN": "b", "COUT": "b", "COUT_N": "nb"}, "CIN"),
+    "drive":   (OPENED, {"CIN_N": "b", "CIN": "nb", "COUT": "nb", "COUT_N": "b"}, "COUT_N"),
 }
 
 PORTS = {"zc_fa20c_1": ("A", "B", "CIN_N", "S", "COUT_N", "VDD", "VSS"),
-         "zc_cinv_2": ("CIN_N", "COUT", "COUT_N", "VDD", "VSS")}
+         REPEATER:     ("CIN_N", "COUT", "COUT_N", "VDD", "VSS"),
+         OPENED:       ("CIN_N", "COUT", "COUT_N", "VDD", "VSS", "CIN")}
 
 
 def number(value):
@@ -240,16 +278,23 @@ def d_pin_ff(corner_name, pdk_root=None):
     return float(pin.group(1)) * 1e3
 
 
-def run_parts(corner, folder=FOLDER):
-    extracted = [ROOT / path for path in EXTRACTED]
-    for path in extracted:
-        if not path.is_file():
+def run_parts(corner, folder=FOLDER, extracted=None):
+    bit, repeater = extracted or [ROOT / path for path in EXTRACTED]
+    for path in (bit, repeater):
+        if not Path(path).is_file():
             raise ElmoreError(f"{path} is missing: run signoff extract first")
+
     folder = Path(folder) / corner.name
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(runs.kit_spiceinit(), folder / ".spiceinit")
+    try:
+        spiceinit = runs.kit_spiceinit()
+    except runs.RunError as error:
+        raise ElmoreError(str(error)) from None
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    opened = folder / f"{OPENED}.spice"
+    opened.write_text(opened_repeater(Path(repeater).read_text(), str(repeater)))
     deck = folder / "parts.sp"
-    deck.write_text(parts_deck(corner, extracted))
+    deck.write_text(parts_deck(corner, [bit, opened]))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, PDK=limits.KIT))
     log = done.stdout + done.stderr

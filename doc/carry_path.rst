@@ -20,7 +20,10 @@ Every zc candidate keeps bit 0 of the map: X of zc_xnxo2_1 gives S0, and sg13g2_
 first CIN_N. Bits 1 to 15 are full adders in complemented-carry form, alone or in two-bit slices.
 A repeater, written zc_cinv in this report, is an inverter pair from CIN_N to COUT and from COUT
 to COUT_N, and restores the carry where a candidate places it. A zc_cinv of drive 2 ends every
-chain, and its COUT is cout.
+chain, and its COUT is cout. The drawn zc_cinv_2 is not this pair. Each of its outputs has an
+inverter of drive 2 of its own, and COUT_N's inverter is fed from CIN_N through an inner inverter
+of drive 1. Where sections 1 to 5 name zc_cinv_2, they mean the pair of drive 2 and 2 that the
+study modelled.
 
 The candidates differ in the following parts.
 
@@ -1202,10 +1205,11 @@ of the zc_cinv_2 sizing sweep from extracted cells. An sg13g2_inv_1 drives CIN_N
 a ramp of 100 ps, four zc_fa20c_1 bits propagate (A at 1, B at 0), every S carries 3 fF and the D
 pin of an sg13g2_dfrbpq_1, every carry node carries 1 fF, and a second zc_cinv_2 loads the last
 COUT_N. The delay runs from CIN_N to the fourth bit's COUT_N. The bits are zc_fa20c_1, the
-paper's bit at the sizes of quad_strong_pairs, and not the isolated bit of section 5.1. The schematic estimate is the chain
-copy of the sweep, made with this study's estimates of diffusion and wiring (zc_cinv_2 sizing,
-sections 2 and 3, the chosen sizing of 1.48/2.24 um in both inverters). The table compares the two
-edge by edge.
+paper's bit at the sizes of quad_strong_pairs, and not the isolated bit of section 5.1. The figures
+of the following table were taken on the former zc_cinv_2, which drove COUT_N from COUT through a
+second inverter, both inverters of 1.48/2.24 um. Its schematic estimate is the chain copy of that
+cell's sizing sweep, made with this study's estimates of diffusion and wiring. Neither column was
+run again on the redrawn cell. The table compares the two edge by edge.
 
 .. list-table::
    :header-rows: 1
@@ -1260,9 +1264,13 @@ on the carry node through the sum transmission gate of a propagating bit, and no
 Liberty holds it (design review R8 and S1). The clock of the accumulator must therefore come from
 the simulation of its routed path, not from OpenSTA alone.
 
-An Elmore estimate of the ladder from the extracted resistances and capacitances of one bit
-(``benches/carry_chain_elmore.py --corner CORNER --log RUN_LOG``) gives the following ratios of
-the bench to the estimate.
+An Elmore estimate of the path from the extracted resistances and capacitances of the redrawn
+zc_cinv_2 and of one bit (``benches/carry_chain_elmore.py --corner CORNER --log RUN_LOG``) is
+compared with the bench on the same cells. Its first stage is the repeater's inner inverter
+charging the inner node cin, and the ladder starts at the COUT_N inverter. The bench figures come
+from ``signoff sim signoff/zc.toml carry_chain --corner CORNER --samples 0`` at typ_1p20V_25C and
+slow_1p08V_125C, and the estimate was run on each of those run.log files. The ratios of the bench
+to the estimate are the following.
 
 .. list-table::
    :header-rows: 1
@@ -1275,24 +1283,24 @@ the bench to the estimate.
      - Ratio
    * - typ_1p20V_25C
      - rise
-     - 0.377
-     - 0.525
-     - 1.39
+     - 0.402
+     - 0.580
+     - 1.44
    * - typ_1p20V_25C
      - fall
-     - 0.324
-     - 0.446
-     - 1.38
+     - 0.347
+     - 0.492
+     - 1.42
    * - slow_1p08V_125C
      - rise
-     - 0.597
-     - 0.857
-     - 1.44
+     - 0.635
+     - 0.944
+     - 1.49
    * - slow_1p08V_125C
      - fall
-     - 0.534
-     - 0.743
-     - 1.39
+     - 0.571
+     - 0.816
+     - 1.43
 
 The bench and the estimate agree within the factor of 2 that the test of the estimate allows
 (tests/test_carry_chain.py), and the estimate is the lower on every edge.

@@ -640,6 +640,7 @@ foot of that row, and the first COUT_N gate runs beside COUT's line up the chann
 gives 0.25 fF between COUT and CIN, so a slow COUT delays CIN's edge a little. The resulting shifts
 stay within their limits (section 3).
 
-The Elmore estimate of the chain bench (benches/carry_chain_elmore.py) and the repeater of the
-whole-path study (benches/carry_path) still model the former cell, whose COUT_N inverter was driven
-from COUT.
+The Elmore estimate of the chain bench (benches/carry_chain_elmore.py) models the redrawn cell,
+with the inner inverter into CIN as its first stage. The repeater of the whole-path study
+(benches/carry_path) is a pair of inverters in series, as the former cell was, and its figures were
+not run again.

@@ -32,10 +32,13 @@ ElmoreError = elmore.ElmoreError
 
 # -- Fixtures ------------------------------------------------------------------
 
-# carry_chain_typ.out is ngspice's run.log of benches/carry_chain.sp at
-# typ_1p20V_25C as signoff ran it on the extracted cells. The garbled copy has
-# the letter O in place of a digit of chain_rise. carry_chain_parts_typ.out is
-# the log of benches/carry_chain_elmore.py --corner typ_1p20V_25C.
+# carry_chain_typ.out is ngspice's run.log of benches/carry_chain.sp on the
+# extracted cells, written by signoff sim signoff/zc.toml carry_chain --corner
+# typ_1p20V_25C --samples 0. The garbled copy has the letter O in place of a
+# digit of chain_rise. carry_chain_parts_typ.out is the parts.log that
+# build/venv/bin/python benches/carry_chain_elmore.py --corner typ_1p20V_25C
+# --log RUN_LOG wrote into build/carry_chain/elmore/typ_1p20V_25C, with RUN_LOG
+# the run.log of that signoff run.
 
 def case(name):
     return (CASES / name).read_text()
@@ -282,7 +285,7 @@ def test_main_at_cold_point_prints_the_bench_alone(capsys):
                  "--vdd", "1.2", "--temp", "-40"]
     assert chain.main(arguments) == 0
     captured = capsys.readouterr()
-    assert captured.out.splitlines() == [f"chain_worst = {0.525014:.6f}"]
+    assert captured.out.splitlines() == [f"chain_worst = {0.579880:.6f}"]
     assert "OpenSTA is not run" in captured.err
 
 
@@ -349,13 +352,15 @@ def test_rows_cover_the_corners():
 # printed them from carry_chain_parts_typ.out. Resistances in kOhm are the mean
 # of V/I at the start and the middle of the edge from a DC sweep, capacitances
 # in fF the mean of the small-signal capacitance at 25, 50 and 75% of the
-# supply. c_s_load is the 3 fF of S net and the D pin of sg13g2_dfrbpq_1 in the
-# kit's typical Liberty (1.420 fF).
-CAPACITANCES = dict(c_first=7.2548, c_drive=2.9284, c_bit_in=4.6532, c_bit_out=6.2744,
-                    c_next=4.3517, c_net=1.0, c_s_load=4.4195)
+# supply. The first stage is the repeater's inner inverter of drive 1 into
+# cin, so r_first is twice the drive-2 r_drive of the opposite edge. c_s_load
+# is the 3 fF of S net and the D pin of sg13g2_dfrbpq_1 in the kit's typical
+# Liberty (1.420 fF).
+CAPACITANCES = dict(c_first=6.5655, c_drive=2.7981, c_bit_in=4.6532, c_bit_out=6.2744,
+                    c_next=6.4102, c_net=1.0, c_s_load=4.4195)
 INPUTS = {
-    "fall": elmore.Inputs(r_first=2.0423, r_drive=1.6268, r_gate=2.2965, **CAPACITANCES),
-    "rise": elmore.Inputs(r_first=1.6268, r_drive=2.0423, r_gate=2.6423, **CAPACITANCES),
+    "fall": elmore.Inputs(r_first=4.0847, r_drive=1.6268, r_gate=2.2965, **CAPACITANCES),
+    "rise": elmore.Inputs(r_first=3.2537, r_drive=2.0423, r_gate=2.6423, **CAPACITANCES),
 }
 
 
@@ -413,6 +418,56 @@ def test_resistance_needs_current_in_the_edge_direction():
     assert elmore.resistance_kohm(currents, VDD, "rise") == pytest.approx((1.2 / 5e-4 + 0.6 / 2e-4) / 2 / 1e3)
     with pytest.raises(ElmoreError, match="fall resistance has current"):
         elmore.resistance_kohm(currents, VDD, "fall")
+
+
+# -- Opened repeater -----------------------------------------------------------
+
+REPEATER = """* zc_cinv_2, extracted by Magic
+.subckt zc_cinv_2 CIN_N COUT COUT_N VDD VSS
+X2 VDD CIN_N cin VDD sg13_lv_pmos w=1.12u l=0.13u
+X5 COUT_N cin VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+Cw12 VDD cin 4.1259e-16
+.ends zc_cinv_2
+"""
+
+
+def test_opened_repeater_brings_out_cin():
+    lines = elmore.opened_repeater(REPEATER).splitlines()
+    assert lines[1] == ".subckt zc_cinv_2_cin CIN_N COUT COUT_N VDD VSS cin"
+    assert lines[2:5] == REPEATER.splitlines()[2:5]
+    assert lines[5] == ".ends zc_cinv_2_cin"
+
+
+def test_opened_repeater_of_the_extraction():
+    path = ROOT / elmore.EXTRACTED[1]
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run signoff extract first")
+    lines = elmore.opened_repeater(path.read_text()).splitlines()
+    assert lines[1].split()[1:] == ["zc_cinv_2_cin", "CIN_N", "COUT", "COUT_N", "VDD", "VSS", "cin"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (("zc_cinv_2 CIN_N", "zc_cinv_1 CIN_N"), "defines zc_cinv_2 0 times"),
+    (("VDD VSS\n", "VDD\n"), "has ports CIN_N COUT COUT_N VDD, not"),
+    ((".ends zc_cinv_2", ""), "has no .ends"),
+    (("sg13_lv_pmos w=1.12u l=0.13u\nCw12", "sg13_lv_pmos\n+ w=1.12u l=0.13u\nCw12"), "continued lines"),
+    ((" cin ", " cin_n_net "), "has no net cin"),
+])
+def test_garbled_repeater_fails(change, message):
+    with pytest.raises(ElmoreError, match=message):
+        elmore.opened_repeater(REPEATER.replace(*change))
+
+
+def test_repeater_defined_twice_fails():
+    with pytest.raises(ElmoreError, match="defines zc_cinv_2 2 times"):
+        elmore.opened_repeater(REPEATER + REPEATER)
+
+
+def test_missing_extraction_fails(tmp_path):
+    corner = elmore.limits.pick_corners(elmore.limits.read_corners(ROOT / elmore.limits.LIMITS),
+                                        ["typ_1p20V_25C"])[0]
+    with pytest.raises(ElmoreError, match="zc_cinv_2.spice is missing"):
+        elmore.run_parts(corner, tmp_path, [ROOT / elmore.EXTRACTED[0], tmp_path / "zc_cinv_2.spice"])
 
 
 def test_missing_kit_liberty_fails(tmp_path):

@@ -170,7 +170,7 @@ class Bit:
 
 @dataclass(frozen=True)
 class Repeater:
-    """zc_cinv: CIN_N to COUT through the first inverter, COUT to COUT_N through the second."""
+    """Repeater of two inverters in series, the first stage CIN_N to COUT and the second COUT to COUT_N."""
     first_n: float = 1.48
     first_p: float = 2.24
     second_n: float = 1.48
