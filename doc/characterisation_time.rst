@@ -14,16 +14,20 @@ both edges. A screening deck for each grid point walks every input in every side
 states that differ only in inputs outside an arc's path are screened as one group (design review
 C1). Every side state within 5% of the worst on delay or on transition is kept, the two judged
 apart (H1). The window after each ramp is fitted to the screening runs of each cell and corner
-(C3). Each cell gets its own load index, and loads are added where a table bends.
+(C3). Each cell gets its own load index, and loads are added where a table bends. Every point of a
+table is run twice, with the other output at the index's smallest load and at its
+max_capacitance, and takes the worse of the two, so the screening and the tables of a two-output
+cell cost about three times as many runs as with one load on both outputs.
 
 2 Measured time
 ---------------
 
-The three drawn cells were characterised at their three corners by ``python3 -m zc.char
-zc_xnxo2_1 zc_cinv_2 zc_fa20c_1 --workers 2``, the command of ``make lib`` with WORKERS=2, on a
-machine of 8 cores that ran one other job of 2 ngspice workers at the same time. The corners of a
-cell run side by side on the same pool, so the wall time is given per cell and the ngspice time
-per corner. The ngspice seconds of a cell, halved, come within 2% of its wall time.
+The three drawn cells were characterised at their three corners by ``make lib WORKERS=7``, which
+runs ``python3 -m zc.char zc_xnxo2_1 zc_cinv_2 zc_fa20c_1 --workers 7``, on a machine of 8 cores
+that ran one other job of 2 ngspice workers at the same time. The corners of a cell run side by
+side on the same pool, so the wall time is given per cell and the ngspice time per corner. The
+time on 2 workers is taken as half the ngspice time, which came within 2% of the wall time of
+earlier runs on 2 workers.
 
 .. list-table::
    :header-rows: 1
@@ -36,49 +40,54 @@ per corner. The ngspice seconds of a cell, halved, come within 2% of its wall ti
      - Wall (s)
    * - zc_xnxo2_1
      - typ_1p20V_25C
-     - 92
-     - 88.5
-     - 152.3
+     - 321
+     - 519
+     - 273.9
    * - zc_xnxo2_1
      - slow_1p08V_125C
-     - 130
-     - 125.9
+     - 405
+     - 692
      -
    * - zc_xnxo2_1
      - fast_1p32V_m40C
-     - 94
-     - 84.1
+     - 325
+     - 532
      -
    * - zc_cinv_2
      - typ_1p20V_25C
-     - 27
-     - 14.3
-     - 21.6
+     - 95
+     - 133
+     - 58.2
    * - zc_cinv_2
      - slow_1p08V_125C
-     - 27
-     - 13.0
+     - 91
+     - 119
      -
    * - zc_cinv_2
      - fast_1p32V_m40C
-     - 28
-     - 15.0
+     - 91
+     - 119
      -
    * - zc_fa20c_1
      - typ_1p20V_25C
-     - 233
-     - 441.3
-     - 694.8
+     - 605
+     - 1863
+     - 869.2
    * - zc_fa20c_1
      - slow_1p08V_125C
-     - 238
-     - 449.4
+     - 613
+     - 1979
      -
    * - zc_fa20c_1
      - fast_1p32V_m40C
-     - 242
-     - 476.0
+     - 623
+     - 1889
      -
+
+The command took 1203.3 s on 7 workers. Its 7845 ngspice seconds come to about 65 minutes on
+2 workers, where the same cells with one load on both outputs took 14.5 minutes (zc_xnxo2_1
+152.3 s, zc_cinv_2 21.6 s and zc_fa20c_1 694.8 s). The rest of this section and sections 3 and 4
+give the figures of those earlier runs with one load.
 
 The command took 869.2 s (14.5 minutes) in all. The slow corner of zc_xnxo2_1 holds 20 more runs
 for the max_capacitance search. The table below sets the wall time beside two earlier runs of
@@ -272,9 +281,10 @@ the 1% limit of that bench (MARKS_PER_RAMP of 20 gave 2.99%, MARK_RATIO of 1.3 g
 The same bench (``python3 benches/walk_accuracy.py CELL --corner CORNER --loads 0.001 0.0234
 --workers 2``, for both cells at typ and fast) shows that the walks put too few time points on a
 sharp output edge in the middle of a slow input ramp, where only the even marks of the ramp fall. The COUT_N transitions of
-zc_cinv_2 are off by up to 5.5% at typ (64.0 ps against 60.6 ps at 1 fF) and 18.0% at fast
-(38.1 ps against 32.3 ps), and the B arcs of zc_xnxo2_1 at fast by up to 14.5% (a delay of
+zc_cinv_2 are off by up to 3.9% at typ (4.2 ps on the falling edge at 23.4 fF) and 12.9% at fast
+(8.1 ps on the rising edge at 1 fF), and the B arcs of zc_xnxo2_1 at fast by up to 14.5% (a delay of
 1.35 ps against 1.18 ps) and 9.0% (45.6 ps against 50.1 ps), all at 1 fF and the two slowest input
-transitions. A largest step of 5 ps at every load brought zc_cinv_2 to 3.15% and zc_xnxo2_1 to
-6.7% at fast, for 1.3 to 1.9 times the ngspice time, so no setting was taken. The cases stand in
+transitions. On the former zc_cinv_2, which drove COUT_N from COUT, a largest step of 5 ps at
+every load brought the cell to 3.15% and zc_xnxo2_1 to 6.7% at fast, for 1.3 to 1.9 times the
+ngspice time, so no setting was taken. The cases stand in
 the pending list as the misses walk_accuracy_cinv and walk_accuracy_fast.

@@ -550,3 +550,26 @@ figures, at ss and 1.08 V. Rows marked argued were not run.
 
 The change is not taken. The carry-in-1 cases and the enables one gate deep stand, the paper's bit
 stays as drawn, and the choice between the two bits waits for extracted netlists on both sides.
+
+8 Faults found in use
+---------------------
+
+Faults that came out after the first three cells were characterised are kept below, one row each,
+with the test that now covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - 600 fF on COUT made zc_cinv_2's CIN_N to COUT_N 974 ps against 69 ps in Liberty, and
+       every two-output table held for equal loads only.
+     - high
+     - A stage for each output of zc_cinv_2, and every table the worse of the other output at
+       1 fF and at its max_capacitance.
+     - tests/test_single_edges.py and tests/test_char_other_loads.py.

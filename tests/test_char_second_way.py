@@ -46,7 +46,8 @@ def bilinear(index_1, index_2, values, x, y):
 
 
 def deck(title, sources, load, measures, window=WINDOW):
-    # typical corner, kit models through the run folder's .spiceinit
+    # typical corner, kit models through the run folder's .spiceinit; load is
+    # one for both outputs, or X's and XN's
     return "\n".join([
         f"* {title}",
         ".lib cornerMOSlv.lib mos_tt",
@@ -56,8 +57,8 @@ def deck(title, sources, load, measures, window=WINDOW):
         f"vvdd vdd 0 {VDD}",
         *sources,
         "xcell a b x xn vdd 0 zc_xnxo2_1",
-        f"cx x 0 {load}",
-        f"cxn xn 0 {load}",
+        f"cx x 0 {load if isinstance(load, float) else load[0]}",
+        f"cxn xn 0 {load if isinstance(load, float) else load[1]}",
         f".tran 1p {T0 + window:.6e} 0 1p",
         *measures,
         ".control",
@@ -103,20 +104,27 @@ def liberty_entry(pin, related, group, kind, slew, load):
 
 # -- Delay ---------------------------------------------------------------------
 
+def max_capacitance(pin):
+    library = parse_liberty(built(LIBRARY).read_text())
+    return float(library.get_group("cell", "zc_xnxo2_1").get_group("pin", pin)["max_capacitance"])
+
+
 def test_a_to_x_rise_delay(tmp_path):
-    # X rises when A rises under B = 0 and when A falls under B = 1; the
-    # table holds the slower of the two.
+    # X rises when A rises under B = 0 and when A falls under B = 1, and XN
+    # may carry 1 fF up to its max_capacitance; the table holds the slowest.
     slews, loads, values = liberty_table("X", "A", "timing", "cell_rise")
     load = min(loads, key=lambda value: abs(value - 0.0234))
     slew = 0.0966e-9
-    delays = []
+    delays = {}
     for b, a_before, a_edge in ((0, 0, "rise"), (VDD, VDD, "fall")):
-        text = deck("A to X rise delay", [f"va a 0 {ramp(a_before, slew)}", f"vb b 0 {b}"], load * 1e-12,
-                    [f".meas tran tpd trig v(a) val=0.6 {a_edge}=1 targ v(x) val=0.6 rise=1"])
-        delays.append(simulate(tmp_path, f"delay_b{int(b > 0)}", text)["tpd"])
+        for other in (loads[0], max_capacitance("XN")):
+            text = deck("A to X rise delay", [f"va a 0 {ramp(a_before, slew)}", f"vb b 0 {b}"],
+                        (load * 1e-12, other * 1e-12),
+                        [f".meas tran tpd trig v(a) val=0.6 {a_edge}=1 targ v(x) val=0.6 rise=1"])
+            delays[(b, other)] = simulate(tmp_path, f"delay_b{int(b > 0)}_{other:g}", text)["tpd"]
     table = values[slews.index(0.0966)][loads.index(load)]
-    assert delays[0] != pytest.approx(delays[1], rel=0.2)
-    assert table == pytest.approx(max(delays) * 1e9, rel=AGREE)
+    assert delays[(0, loads[0])] != pytest.approx(delays[(VDD, loads[0])], rel=0.2)
+    assert table == pytest.approx(max(delays.values()) * 1e9, rel=AGREE)
 
 
 # -- Transition ----------------------------------------------------------------
@@ -124,17 +132,20 @@ def test_a_to_x_rise_delay(tmp_path):
 def test_a_to_xn_fall_transition_between_points(tmp_path):
     # XN falls when A falls under B = 1, through the transmission gate that
     # carries A's slope, and when A rises under B = 0, through one device
-    # from BN. The first has the shorter delay and the slower edge.
+    # from BN. The first has the shorter delay and the slower edge. X may
+    # carry 1 fF up to its max_capacitance.
     slew, load = 0.9e-9, 0.14e-12
-    transitions = []
-    for b, a_before in ((VDD, VDD), (0, 0)):
-        text = deck("A to XN fall transition", [f"va a 0 {ramp(a_before, slew)}", f"vb b 0 {b}"], load,
-                    [".meas tran tf trig v(xn) val=0.96 fall=1 targ v(xn) val=0.24 fall=1"], window=8e-9)
-        transitions.append(simulate(tmp_path, f"transition_b{int(b > 0)}", text)["tf"])
     slews, loads, values = liberty_table("XN", "A", "timing", "fall_transition")
+    transitions = {}
+    for b, a_before in ((VDD, VDD), (0, 0)):
+        for other in (loads[0], max_capacitance("X")):
+            text = deck("A to XN fall transition", [f"va a 0 {ramp(a_before, slew)}", f"vb b 0 {b}"],
+                        (other * 1e-12, load),
+                        [".meas tran tf trig v(xn) val=0.96 fall=1 targ v(xn) val=0.24 fall=1"], window=8e-9)
+            transitions[(b, other)] = simulate(tmp_path, f"transition_b{int(b > 0)}_{other:g}", text)["tf"]
     table = bilinear(slews, loads, values, 0.9, 0.14)
-    assert transitions[0] > 1.2 * transitions[1]
-    assert table == pytest.approx(max(transitions) * 1e9, rel=0.05)
+    assert transitions[(VDD, loads[0])] > 1.2 * transitions[(0, loads[0])]
+    assert table == pytest.approx(max(transitions.values()) * 1e9, rel=0.05)
 
 
 # -- Pin capacitance -----------------------------------------------------------

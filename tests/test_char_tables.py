@@ -32,12 +32,17 @@ def test_catalogue_keys_are_stable():
 
 def test_internal_energy_takes_off_leakage_and_the_supplied_load():
     # 20 fC delivered in 2 ns with 1 nA at rest, 10 fF charged by the supply at 1.2 V
-    energy = internal_energy(1.2, -20e-15, -1e-9, 2e-9, 10e-15, 1)
+    energy = internal_energy(1.2, -20e-15, -1e-9, 2e-9, [10e-15])
     assert energy == pytest.approx(1.2 * 18e-15 - 10e-15 * 1.44)
 
 
+def test_each_supplied_output_takes_off_its_own_load():
+    energy = internal_energy(1.2, -20e-15, 0.0, 2e-9, [10e-15, 1e-15])
+    assert energy == pytest.approx(1.2 * 20e-15 - 11e-15 * 1.44)
+
+
 def test_load_charged_through_an_input_is_not_taken_off():
-    assert internal_energy(1.2, -2e-15, 0.0, 1e-9, 10e-15, 0) == pytest.approx(2.4e-15)
+    assert internal_energy(1.2, -2e-15, 0.0, 1e-9, []) == pytest.approx(2.4e-15)
 
 
 @pytest.mark.parametrize("charge, charged", [(-5.95e-15, False), (-6.05e-15, True)])

@@ -33,7 +33,7 @@ TITLES = {
 KIT_PEERS = {
     "zc_xnxo2_1": ("sg13g2_xor2_1", "sg13g2_xnor2_1"),
     "zc_fa20c_1": ("sg13g2_xor2_1", "sg13g2_xnor2_1", "sg13g2_a22oi_1", "sg13g2_inv_1"),
-    "zc_cinv_2": ("sg13g2_inv_2", "sg13g2_inv_2"),
+    "zc_cinv_2": ("sg13g2_inv_2", "sg13g2_buf_2"),
 }
 
 # Benches whose rows fill a cell's levels table
@@ -219,13 +219,17 @@ def page(cell, chars, levels, cdl):
         slew, load = point_of(typ)
     except SpecifyError as error:
         raise DatasheetError(str(error)) from None
+    lightest = typ["loads_pf"][0]
     out += ["## 4 Delay and energy", "",
             f"Each arc is quoted at an input transition of {slew} ns and a load of "
             f"{load * 1e3:.2f} fF, the middle of the cell's own load index. Liberty holds the largest delay and, apart from it, the "
             "largest transition over the side states kept in screening, so the two can come from "
-            "different states. Energy is the internal energy of one output edge, drawn from the "
-            "supplies less leakage, averaged over the kept states. A pass output takes its charge "
-            "from the input driver, so such an edge can read slightly below zero.", ""]
+            "different states. Every table holds over the other output's allowed load, because each "
+            f"point takes the worse of two runs, one with {lightest * 1e3:.0f} fF on the other output and "
+            "one with its max_capacitance. Energy is the internal energy of one output edge, drawn from "
+            f"the supplies less leakage, averaged over the kept states, with {lightest * 1e3:.0f} fF on the "
+            "other output. A pass output takes its charge from the input driver, so such an edge can "
+            "read slightly below zero.", ""]
     rows = []
     slow = chars[CORNERS[1]]
     for (name, arc), (_, arc_slow) in zip(arcs_of(typ), arcs_of(slow)):

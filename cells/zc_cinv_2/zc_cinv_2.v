@@ -14,8 +14,8 @@ module zc_cinv_2 (CIN_N, COUT, COUT_N);
 
 	specify
 		// typ_1p20V_25C tables at input transition 0.0966 ns and load 0.0257 pF
-		(CIN_N => COUT) = (0.0913, 0.0839);
-		(CIN_N => COUT_N) = (0.1551, 0.1658);
+		(CIN_N => COUT) = (0.0851, 0.0788);
+		(CIN_N => COUT_N) = (0.1165, 0.1179);
 	endspecify
 
 endmodule

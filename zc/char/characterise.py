@@ -2,6 +2,7 @@
 # zc/char/characterise.py  simulation plan and results of one cell
 # =============================================================================
 
+import itertools
 import math
 import re
 from dataclasses import dataclass, field
@@ -136,6 +137,8 @@ class Characteriser:
         self.slews = Catalogue(grid.SLEWS_NS)
         self.loads = Catalogue(self.index + (decks.CHARGE_LOAD_PF, cell.pass_load_pf))
         self.stimuli = stimuli(cell)
+        self.limits = {output: cell.stated_limit(output) for output in cell.outputs
+                       if cell.stated_limit(output) is not None}
         self.results = {corner.name: CornerResult(corner, self.new_arcs()) for corner in corners}
         self.deck_count = 0
 
@@ -144,19 +147,52 @@ class Characteriser:
                     groups=path_groups(self.cell, pin, output, states), loads=self.index)
                 for pin, output, states in arcs(self.cell)]
 
+    # -- Output loads ----------------------------------------------------------
+    # An arc's table holds for any load on the other outputs within their
+    # allowed range, so each point is taken with every other output at both
+    # ends of that range and the worse kept. A load assignment is a tuple in
+    # the order of the cell's outputs.
+
+    def high_end(self, output):
+        # the output's max_capacitance, or the index's top while it is unknown
+        return self.limits.get(output, self.index[-1])
+
+    def other_ends(self, output):
+        # each other output at the smallest load or at its high end
+        others = [other for other in self.cell.outputs if other != output]
+        found = {}
+        for ends in itertools.product(*[(self.index[0], self.high_end(other)) for other in others]):
+            values = dict(zip(others, ends))
+            found.setdefault(tuple(values.items()), values)
+        return list(found.values())
+
+    def assignment(self, output, load, others):
+        return tuple(load if name == output else others[name] for name in self.cell.outputs)
+
+    def assignments(self, output, load):
+        return list(dict.fromkeys(self.assignment(output, load, others) for others in self.other_ends(output)))
+
+    def combo_label(self, output, loads):
+        return " ".join(f"{name}={load:g}" for name, load in zip(self.cell.outputs, loads) if name != output)
+
     # -- Submitting ------------------------------------------------------------
 
     def deck_name(self, corner, *parts):
         self.deck_count += 1
         return ".".join([self.cell.name, corner.name, *parts, f"{self.deck_count:04d}"])
 
-    def walk(self, result, stimulus, load, slews):
+    def load_keys(self, loads):
+        return tuple(self.loads.key(load) for load in loads)
+
+    def walk(self, result, stimulus, loads, slews):
         slews = sorted(slews)
-        name = self.deck_name(result.corner, "walk", stimulus.label, f"l{self.loads.key(load)}")
-        deck = decks.walk_deck(name, self.cell, self.ports, result.corner, self.include, stimulus, load, slews,
-                               [self.slews.key(slew) for slew in slews], self.loads.key(load), result.window)
+        keys = self.load_keys(loads)
+        name = self.deck_name(result.corner, "walk", stimulus.label, f"l{decks.load_label(keys)}")
+        deck = decks.walk_deck(name, self.cell, self.ports, result.corner, self.include, stimulus,
+                               dict(zip(self.cell.outputs, loads)), slews,
+                               [self.slews.key(slew) for slew in slews], keys, result.window)
         for slew in slews:
-            key = (stimulus.label, slew, load)
+            key = (stimulus.label, slew, loads)
             if key in result.simulated:
                 raise CharError(f"{name}: point {key} is simulated twice")
             result.simulated.add(key)
@@ -178,21 +214,21 @@ class Characteriser:
         for label, (meaning, value) in values.items():
             kind = meaning[0]
             if kind in ("delay", "transition"):
-                pin, state, output, mark, slew_key, load_key = meaning[1:]
-                point = ((pin, state, output, mark, self.slews.value(slew_key), self.loads.value(load_key), kind),
+                pin, state, output, mark, slew_key, load_keys = meaning[1:]
+                point = ((pin, state, output, mark, self.slews.value(slew_key), self.load_values(load_keys), kind),
                          value)
                 (result.screen_points if deck.kind == "screen" else result.points).append(point)
             elif kind == "settle":
-                node, slew_key, load_key, ramp_end = meaning[1:]
-                result.settles.append((self.loads.value(load_key), value * 1e9 - ramp_end))
+                node, slew_key, load_keys, ramp_end = meaning[1:]
+                result.settles.append((max(self.load_values(load_keys)), value * 1e9 - ramp_end))
             elif kind == "supply_charge":
-                pin, state, mark, slew_key, load_key, window = meaning[1:]
-                key = (pin, state, mark, self.slews.value(slew_key), self.loads.value(load_key))
+                pin, state, mark, slew_key, load_keys, window = meaning[1:]
+                key = (pin, state, mark, self.slews.value(slew_key), self.load_values(load_keys))
                 result.energy_points.setdefault(key, {})["charge"] = value
                 result.energy_points[key]["window"] = window * 1e-9
             elif kind == "supply_rest":
-                pin, state, mark, slew_key, load_key = meaning[1:]
-                key = (pin, state, mark, self.slews.value(slew_key), self.loads.value(load_key))
+                pin, state, mark, slew_key, load_keys = meaning[1:]
+                key = (pin, state, mark, self.slews.value(slew_key), self.load_values(load_keys))
                 result.energy_points.setdefault(key, {})["rest"] = value
             elif kind == "rest":
                 rests.append((*meaning[1:], value))
@@ -218,6 +254,9 @@ class Characteriser:
         if faults:
             raise CharError(f"{deck.where}: a node did not settle before the next edge: {faults[0]}")
 
+    def load_values(self, keys):
+        return tuple(self.loads.value(key) for key in keys)
+
     # -- Plan ------------------------------------------------------------------
 
     def screened(self):
@@ -234,18 +273,34 @@ class Characteriser:
         members = list(dict.fromkeys(members))
         return members, [stimulus for stimulus in dict.fromkeys(ties) if stimulus not in members]
 
+    def screen_assignments(self):
+        # every screening point with each output in turn at the point's load
+        found = []
+        for slew, load in grid.screen_points(grid.SLEWS_NS, self.index):
+            for output in self.cell.outputs:
+                found += [(slew, loads) for loads in self.assignments(output, load)]
+        return list(dict.fromkeys(found))
+
     def screen(self):
         members, ties = self.screened()
-        points = grid.screen_points(grid.SLEWS_NS, self.index)
+        points = self.screen_assignments()
+        tie_point = self.tie_point()
         jobs = []
         for result in self.results.values():
-            for k, (slew, load) in enumerate(points):
-                chosen = members + (ties if k == len(points) - 1 else [])
-                name = self.deck_name(result.corner, "screen", f"s{self.slews.key(slew)}", f"l{self.loads.key(load)}")
-                deck = decks.screen_deck(name, self.cell, self.ports, result.corner, self.include, chosen, slew, load,
-                                         self.slews.key(slew), self.loads.key(load))
+            for slew, loads in points:
+                chosen = members + (ties if (slew, loads) == tie_point else [])
+                keys = self.load_keys(loads)
+                name = self.deck_name(result.corner, "screen", f"s{self.slews.key(slew)}",
+                                      f"l{decks.load_label(keys)}")
+                deck = decks.screen_deck(name, self.cell, self.ports, result.corner, self.include, chosen, slew,
+                                         dict(zip(self.cell.outputs, loads)), self.slews.key(slew), keys)
                 jobs.append((result, deck, self.pool.submit(deck)))
         return jobs
+
+    def tie_point(self):
+        # the last screening point, every output at its load
+        slew, load = grid.screen_points(grid.SLEWS_NS, self.index)[-1]
+        return slew, (load,) * len(self.cell.outputs)
 
     def statics(self):
         jobs = []
@@ -284,24 +339,25 @@ class Characteriser:
                         for rising in (True, False):
                             mark = input_edge(sense, rising)
                             for slew, load in screen:
-                                wanted = (arc.input, state.label, arc.output, mark, slew, load, quantity)
-                                values[(rising, slew, load)] = self.screen_value(result, wanted)
+                                for loads in self.assignments(arc.output, load):
+                                    wanted = (arc.input, state.label, arc.output, mark, slew, loads, quantity)
+                                    values[(rising, slew, loads)] = self.screen_value(result, wanted)
                         by_state[state.label] = values
                     if len(group) > 1:
-                        self.confirm_tie(result, arc, group, screen[-1])
+                        self.confirm_tie(result, arc, group, self.tie_point())
                 arc.screen = figures
                 kept = keep_apart(figures["delay"], figures["transition"])
                 arc.kept = [group[0][0] for group in arc.groups if group[0][0].label in kept]
                 arc.kept.sort(key=lambda state: kept.index(state.label))
 
     def confirm_tie(self, result, arc, group, point):
-        slew, load = point
+        slew, loads = point
         (first, sense), (second, _) = group[0], group[1]
         for quantity in ("delay", "transition"):
             for rising in (True, False):
                 mark = input_edge(sense, rising)
-                one = self.screen_value(result, (arc.input, first.label, arc.output, mark, slew, load, quantity))
-                other = self.screen_value(result, (arc.input, second.label, arc.output, mark, slew, load, quantity))
+                one = self.screen_value(result, (arc.input, first.label, arc.output, mark, slew, loads, quantity))
+                other = self.screen_value(result, (arc.input, second.label, arc.output, mark, slew, loads, quantity))
                 if not tied(one, other):
                     raise CharError(f"{self.where(result)}: {arc.name} {quantity} under {first.label} and "
                                     f"{second.label} differ ({one:.4g} and {other:.4g} s), though the output does "
@@ -324,7 +380,8 @@ class Characteriser:
         return f"{self.cell.name} at {result.corner.name}"
 
     def fill(self):
-        # every kept stimulus over the union of its arcs' indices
+        # every kept stimulus over the union of its arcs' indices, each point
+        # with the other outputs at both ends of their range
         jobs = []
         for result in self.results.values():
             wanted = {}
@@ -333,14 +390,16 @@ class Characteriser:
                     stimulus = self.stimulus(arc.input, state)
                     for slew in arc.slews:
                         for load in arc.loads:
-                            wanted.setdefault(stimulus, set()).add((slew, load))
+                            for others in self.other_ends(arc.output):
+                                loads = self.assignment(arc.output, load, others)
+                                wanted.setdefault(stimulus, set()).add((slew, loads))
             for stimulus, points in wanted.items():
-                by_load = {}
-                for slew, load in sorted(points):
-                    if (stimulus.label, slew, load) not in result.simulated:
-                        by_load.setdefault(load, []).append(slew)
-                for load, slews in sorted(by_load.items()):
-                    jobs.append(self.walk(result, stimulus, load, slews))
+                by_loads = {}
+                for slew, loads in sorted(points):
+                    if (stimulus.label, slew, loads) not in result.simulated:
+                        by_loads.setdefault(loads, []).append(slew)
+                for loads, slews in sorted(by_loads.items()):
+                    jobs.append(self.walk(result, stimulus, loads, slews))
         return jobs
 
     def build_tables(self):
@@ -352,8 +411,11 @@ class Characteriser:
                         per_state = {}
                         for state in arc.kept:
                             stimulus = self.stimulus(arc.input, state)
-                            per_state[state.label] = arc_table(result.points, stimulus, arc.output, rising, quantity,
-                                                               arc.slews, arc.loads, self.where(result))
+                            for others in self.other_ends(arc.output):
+                                loads = {load: self.assignment(arc.output, load, others) for load in arc.loads}
+                                label = " ".join([state.label, self.combo_label(arc.output, loads[arc.loads[-1]])])
+                                per_state[label] = arc_table(result.points, stimulus, arc.output, rising, quantity,
+                                                             arc.slews, loads, self.where(result))
                         table, sources = merge_states(per_state)
                         if quantity == "transition":
                             check_positive(table, f"{self.where(result)} {arc.name}")
@@ -397,47 +459,59 @@ class Characteriser:
         self.bends()
 
     def energies(self):
+        # Energy is taken with the other outputs at the smallest load.
         for result in self.results.values():
             vdd = result.corner.vdd
             supplied = self.supplied_outputs(result)
             for arc in result.arcs:
                 arc.energy = {}
+                lightest = {other: self.index[0] for other in self.cell.outputs if other != arc.output}
                 for rising in (True, False):
                     table = {}
                     for slew in arc.slews:
                         for load in arc.loads:
+                            loads = self.assignment(arc.output, load, lightest)
                             values = []
                             for state in arc.kept:
                                 stimulus = self.stimulus(arc.input, state)
                                 mark = input_edge(stimulus.sense(arc.output), rising)
-                                point = result.energy_points.get((arc.input, state.label, mark, slew, load))
+                                point = result.energy_points.get((arc.input, state.label, mark, slew, loads))
                                 if point is None or set(point) != {"charge", "rest", "window"}:
                                     raise CharError(f"{self.where(result)}: no supply charge for {arc.name} "
-                                                    f"{state.label} {mark} at {slew} ns, {load} pF")
-                                rises = sum(1 for output in stimulus.outputs
-                                            if output_rises(stimulus.sense(output), mark)
-                                            and (stimulus.label, output) in supplied)
+                                                    f"{state.label} {mark} at {slew} ns, {loads} pF")
+                                charged = [output_load * 1e-12 for output, output_load in zip(self.cell.outputs, loads)
+                                           if output in stimulus.outputs
+                                           and output_rises(stimulus.sense(output), mark)
+                                           and (stimulus.label, output) in supplied]
                                 energy = internal_energy(vdd, point["charge"], point["rest"], point["window"],
-                                                         load * 1e-12, rises)
+                                                         charged)
                                 values.append(energy / len(stimulus.outputs))
                             table[(slew, load)] = sum(values) / len(values)
                     arc.energy["rise_power" if rising else "fall_power"] = table
 
     def supplied_outputs(self, result):
-        # decided at the largest load, where the output's charge dwarfs the cell's own
+        # decided where the output carries its largest load and the others the
+        # smallest, so that its charge dwarfs the cell's own
         vdd = result.corner.vdd
+        position = {output: k for k, output in enumerate(self.cell.outputs)}
         found = set()
         for stimulus in self.stimuli:
             for output in stimulus.outputs:
                 for mark in ("r", "f"):
                     if not output_rises(stimulus.sense(output), mark):
                         continue
-                    points = [(slew, load, point) for (pin, state, edge, slew, load), point
+                    points = [(slew, loads, point) for (pin, state, edge, slew, loads), point
                               in result.energy_points.items()
                               if (pin, state, edge) == (stimulus.input, stimulus.state.label, mark)]
                     if not points:
                         continue
-                    slew, load, point = max(points, key=lambda entry: (entry[1], -entry[0]))
+                    def lopsided(entry):
+                        slew, loads, _ = entry
+                        own = loads[position[output]]
+                        return own - (sum(loads) - own), -slew
+
+                    slew, loads, point = max(points, key=lopsided)
+                    load = loads[position[output]]
                     rising_outputs = [other for other in stimulus.outputs if output_rises(stimulus.sense(other), mark)]
                     if len(rising_outputs) == 1 and supply_charges(point["charge"], point["rest"], point["window"],
                                                                    load * 1e-12, vdd):
@@ -479,30 +553,39 @@ class Characteriser:
     # -- Load limit ------------------------------------------------------------
 
     def limit_search(self, result, limit=grid.SLEWS_NS[-1], resolution=LOAD_RESOLUTION_PF):
-        stated = {output: self.cell.stated_limit(output) for output in self.cell.outputs
-                  if self.cell.stated_limit(output) is not None}
+        stated = dict(self.limits)
         searched = [output for output in self.cell.pass_outputs if output not in stated]
         if not stated and not searched:
             return {}, []
 
-        def ensure(loads):
+        def driven(output):
+            return [stimulus for stimulus in self.stimuli if output in stimulus.outputs]
+
+        def ensure(output, loads):
             jobs = []
             for load in loads:
-                for stimulus in self.stimuli:
-                    slews = [slew for slew in grid.SLEWS_NS if (stimulus.label, slew, load) not in result.simulated]
-                    if slews:
-                        jobs.append(self.walk(result, stimulus, load, slews))
+                for assigned in self.assignments(output, load):
+                    for stimulus in driven(output):
+                        slews = [slew for slew in grid.SLEWS_NS
+                                 if (stimulus.label, slew, assigned) not in result.simulated]
+                        if slews:
+                            jobs.append(self.walk(result, stimulus, assigned, slews))
             self.collect(jobs)
 
         def worst(output, load, slews):
-            values = [value for (pin, state, out, mark, slew, point_load, kind), value in result.points
-                      if kind == "transition" and out == output and slew in slews
-                      and math.isclose(point_load, load, rel_tol=0, abs_tol=1e-12)]
-            expected = 2 * len(slews) * sum(1 for stimulus in self.stimuli if output in stimulus.outputs)
+            # over every side state, both edges and both ends of the other outputs
+            assigned = set(self.assignments(output, load))
+            values = [value for (pin, state, out, mark, slew, loads, kind), value in result.points
+                      if kind == "transition" and out == output and slew in slews and loads in assigned]
+            expected = 2 * len(slews) * len(driven(output)) * len(assigned)
             if len(values) != expected:
                 raise CharError(f"{self.where(result)}: {len(values)} transitions of {output} at {load} pF, "
                                 f"expected {expected}")
             return max(values) * 1e9
+
+        def known(output, load):
+            return all((stimulus.label, slew, assigned) in result.simulated for stimulus in driven(output)
+                       for slew in grid.SLEWS_NS for assigned in self.assignments(output, load))
 
         # A pass output follows its input, so the largest input transition
         # leaves it at the limit by a few ps at any load. The limit is taken
@@ -514,28 +597,26 @@ class Characteriser:
         # A stated load is the specification's; the transition rule only bounds it.
         for output, value in stated.items():
             column = min(load for load in self.index if load >= value)
-            ensure([column])
+            ensure(output, [column])
             if worst(output, column, below) > limit:
                 raise CharError(f"{self.where(result)}: {output} exceeds {limit} ns at {column} pF, so its "
                                 f"stated max_capacitance of {value} pF breaks the transition rule")
         if not searched:
             return dict(stated), excluded
 
-        ensure([smallest, largest])
+        # While a limit is searched, the other outputs take the index's top as
+        # their high end, which lies beyond any limit that can be found.
         for output in searched:
+            ensure(output, [smallest, largest])
             if worst(output, smallest, below) > limit:
                 raise CharError(f"{self.where(result)}: {output} exceeds {limit} ns at {smallest} pF for an "
                                 f"input transition below it")
 
-        readings = {output: {} for output in searched}
-        for load in self.index:
-            if all((stimulus.label, slew, load) in result.simulated
-                   for stimulus in self.stimuli for slew in grid.SLEWS_NS):
-                for output in searched:
-                    readings[output][load] = worst(output, load, below)
+        readings = {output: {load: worst(output, load, below) for load in self.index if known(output, load)}
+                    for output in searched}
         found = {}
         for _ in range(LIMIT_ROUNDS):
-            wanted = set()
+            wanted = {}
             for output in searched:
                 if output in found:
                     continue
@@ -544,16 +625,16 @@ class Characteriser:
                     found[output] = best
                     continue
                 guess = next_load(readings[output], limit, resolution, 10 * largest)
-                wanted.update({guess, round(guess + resolution, 9)})
+                wanted[output] = sorted({guess, round(guess + resolution, 9)})
             if len(found) == len(searched):
                 beyond = {output: value for output, value in found.items() if value > largest}
                 if beyond:
                     raise CharError(f"{self.where(result)}: max_capacitance {beyond} lies beyond the load index, "
                                     f"which ends at {largest} pF")
                 return {**stated, **found}, excluded
-            ensure(sorted(wanted))
-            for output in searched:
-                for load in wanted:
+            for output, loads in wanted.items():
+                ensure(output, loads)
+                for load in loads:
                     readings[output][load] = worst(output, load, below)
         raise CharError(f"{self.where(result)}: the load limit did not close within {LIMIT_ROUNDS} rounds")
 
@@ -563,9 +644,9 @@ class Characteriser:
         self.collect(self.screen() + self.statics())
         self.choose_states()
         self.windows()
-        self.tables()
-        self.energies()
 
+        # The limits come first, because every table holds over the other
+        # outputs' range up to their max_capacitance.
         limit_result = self.results.get(slow_corner.name)
         if limit_result is None:
             limit_result = CornerResult(slow_corner, self.new_arcs())
@@ -576,6 +657,11 @@ class Characteriser:
         else:
             self.limit_only = None
         self.limits, self.excluded = self.limit_search(limit_result)
+        if self.limit_only:
+            del self.results[self.limit_only]
+
+        self.tables()
+        self.energies()
 
     def screen_one(self, result):
         saved, self.results = self.results, {result.corner.name: result}
@@ -594,6 +680,10 @@ class Characteriser:
 
     def record(self, result, area):
         corner = result.corner
+
+        def shown(loads):
+            return "/".join(f"{load:g}" for load in loads)
+
         capacitances = self.pin_capacitances(result)
         loaded = self.pin_capacitances(result, result.pass_charges)
         leakage = self.leakages(result)
@@ -626,12 +716,14 @@ class Characteriser:
                     "side_states": [{"state": state.label, "sense": sense, "verilog": state.verilog()}
                                     for state, sense in arc.states],
                     "kept": [state.label for state in arc.kept],
-                    "screen_ns": {quantity: {state: {f"{'rise' if rising else 'fall'} {slew} {load}": value * 1e9
-                                                     for (rising, slew, load), value in sorted(figures.items())}
+                    "screen_ns": {quantity: {state: {f"{'rise' if rising else 'fall'} {slew} {shown(loads)}": value * 1e9
+                                                     for (rising, slew, loads), value in sorted(figures.items())}
                                              for state, figures in by_state.items()}
                                   for quantity, by_state in arc.screen.items()},
                     "slews_ns": list(arc.slews),
                     "loads_pf": list(arc.loads),
+                    "other_loads_pf": {other: sorted({ends[other] for ends in self.other_ends(output)})
+                                       for other in self.cell.outputs if other != output},
                     "tables": {kind: [[value * 1e9 for value in row] for row in as_rows(table, arc.slews, arc.loads)]
                                for kind, table in arc.tables.items()},
                     "sources": {kind: as_rows(table, arc.slews, arc.loads) for kind, table in arc.sources.items()},

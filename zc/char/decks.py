@@ -111,6 +111,19 @@ def level(value):
     return "{vdd}" if value else "0"
 
 
+def output_loads(cell, loads):
+    # one load for every output, or a load of its own for each
+    if isinstance(loads, dict):
+        if set(loads) != set(cell.outputs):
+            raise ValueError(f"{cell.name}: loads {sorted(loads)} are not for {list(cell.outputs)}")
+        return {output: loads[output] for output in cell.outputs}
+    return {output: loads for output in cell.outputs}
+
+
+def load_label(keys):
+    return "_".join(str(key) for key in keys)
+
+
 def controls(deck):
     # The batch analysis runs after this block, so the thread count holds for it.
     deck.lines += ["", ".control", "set num_threads=1", ".endc"]
@@ -239,20 +252,22 @@ def rest_measures(deck, cell, first, steps, tag):
 
 
 def edge_measures(deck, step, index, power=None):
+    # index: the slew's key and a tuple of load keys, one for each output
     stimulus = step.stimulus
     tag = stimulus.label
     direction = "rise" if step.rising else "fall"
     span = f"td={instant(step.start)}n"
+    loads = load_label(index[1])
     for output in stimulus.outputs:
         out_rising = stimulus.output_level(output, int(step.rising)) == 1
         out_direction = "rise" if out_rising else "fall"
         low, high = (SLEW_LOW, SLEW_HIGH) if out_rising else (SLEW_HIGH, SLEW_LOW)
         point = (stimulus.input, stimulus.state.label, output, step.mark, *index)
-        deck.measure("tran", f"zcd_{tag}_{output}_{step.mark}_s{index[0]}_l{index[1]}",
+        deck.measure("tran", f"zcd_{tag}_{output}_{step.mark}_s{index[0]}_l{loads}",
                      f"trig v({stimulus.input.lower()}) val='{DELAY_SHARE}*vdd' {span} {direction}=1 "
                      f"targ v({output.lower()}) val='{DELAY_SHARE}*vdd' {span} {out_direction}=1",
                      ("delay", *point))
-        deck.measure("tran", f"zct_{tag}_{output}_{step.mark}_s{index[0]}_l{index[1]}",
+        deck.measure("tran", f"zct_{tag}_{output}_{step.mark}_s{index[0]}_l{loads}",
                      f"trig v({output.lower()}) val='{low}*vdd' {span} {out_direction}=1 "
                      f"targ v({output.lower()}) val='{high}*vdd' {span} {out_direction}=1",
                      ("transition", *point))
@@ -260,9 +275,9 @@ def edge_measures(deck, step, index, power=None):
         point = (stimulus.input, stimulus.state.label, step.mark, *index)
         window = f"from={instant(step.start)}n to={instant(step.end)}n"
         source = f"i(v{power.lower()})"
-        deck.measure("tran", f"zcq_{tag}_{step.mark}_s{index[0]}_l{index[1]}", f"integ {source} {window}",
+        deck.measure("tran", f"zcq_{tag}_{step.mark}_s{index[0]}_l{loads}", f"integ {source} {window}",
                      ("supply_charge", *point, step.end - step.start))
-        deck.measure("tran", f"zci_{tag}_{step.mark}_s{index[0]}_l{index[1]}",
+        deck.measure("tran", f"zci_{tag}_{step.mark}_s{index[0]}_l{loads}",
                      f"find {source} at={instant(step.end)}n", ("supply_rest", *point))
 
 
@@ -276,52 +291,60 @@ def settle_measures(deck, cell, step, index):
             continue
         share = 1 - SETTLE_SHARE if new else SETTLE_SHARE
         direction = "rise" if new else "fall"
-        deck.measure("tran", f"zcs_{tag}_{step.mark}_s{index[0]}_l{index[1]}_{node.lower()}",
+        deck.measure("tran", f"zcs_{tag}_{step.mark}_s{index[0]}_l{load_label(index[1])}_{node.lower()}",
                      f"when v({probe(cell, node)})='{share}*vdd' {direction}=last "
                      f"from={instant(step.start)}n to={instant(step.end)}n",
                      ("settle", node, *index, step.ramp_end))
 
 
-def transient(deck, cell, ports, steps, first, load):
+def transient(deck, cell, ports, steps, first, loads):
     supply(deck, cell)
     deck.lines.extend(sources(cell.inputs, first, steps))
     deck.lines.append(marks(steps))
     deck.lines.append(instance(cell, ports))
-    for output in cell.outputs:
+    for output, load in loads.items():
         deck.lines.append(f"cload_{output.lower()} {output.lower()} 0 {number(load)}p")
-    deck.lines.append(f".tran {STEP_NS}n {number(steps[-1].end + TAIL_NS)}n 0 {number(max_step(load))}n")
+    heaviest = max(loads.values())
+    deck.lines.append(f".tran {STEP_NS}n {number(steps[-1].end + TAIL_NS)}n 0 {number(max_step(heaviest))}n")
     deck.lines.append("")
 
 
 # -- Edge walks ----------------------------------------------------------------
 
-def walk_deck(name, cell, ports, corner, netlist, stimulus, load, slews, slew_keys, load_key, window):
-    steps = walk_steps(stimulus, load, slews, window)
+def walk_deck(name, cell, ports, corner, netlist, stimulus, loads, slews, slew_keys, load_keys, window):
+    # loads and load_keys: one for every output, or a dict and a tuple in the
+    # order of the cell's outputs
+    loads = output_loads(cell, loads)
+    load_keys = load_keys if isinstance(load_keys, tuple) else (load_keys,) * len(cell.outputs)
+    steps = walk_steps(stimulus, max(loads.values()), slews, window)
     keys = dict(zip(slews, slew_keys))
     first = {**stimulus.state.assignment(), stimulus.input: 0}
     deck = Deck(name, f"{cell.name} edge walk of {stimulus.input} under {stimulus.state.label} at {corner.name}",
                 kind="walk")
     header(deck, corner, netlist)
-    transient(deck, cell, ports, steps, first, load)
+    transient(deck, cell, ports, steps, first, loads)
     deck.points = len(slews)
     for step in steps:
-        edge_measures(deck, step, (keys[step.slew], load_key), cell.power)
+        edge_measures(deck, step, (keys[step.slew], load_keys), cell.power)
     rest_measures(deck, cell, first, steps, stimulus.label)
     controls(deck)
     return deck
 
 
-def screen_deck(name, cell, ports, corner, netlist, stimuli, slew, load, slew_key, load_key, window=GENEROUS):
-    steps = screen_steps(stimuli, slew, load, window)
+def screen_deck(name, cell, ports, corner, netlist, stimuli, slew, loads, slew_key, load_keys, window=GENEROUS):
+    loads = output_loads(cell, loads)
+    load_keys = load_keys if isinstance(load_keys, tuple) else (load_keys,) * len(cell.outputs)
+    steps = screen_steps(stimuli, slew, max(loads.values()), window)
     first = {**stimuli[0].state.assignment(), stimuli[0].input: 0}
-    deck = Deck(name, f"{cell.name} screening walk of every stimulus at {number(slew)} ns, {number(load)} pF, "
+    shown = ", ".join(f"{output} {number(load)} pF" for output, load in loads.items())
+    deck = Deck(name, f"{cell.name} screening walk of every stimulus at {number(slew)} ns, {shown}, "
                       f"{corner.name}", kind="screen")
     header(deck, corner, netlist)
-    transient(deck, cell, ports, steps, first, load)
+    transient(deck, cell, ports, steps, first, loads)
     for step in steps:
         if step.stimulus is not None:
-            edge_measures(deck, step, (slew_key, load_key))
-            settle_measures(deck, cell, step, (slew_key, load_key))
+            edge_measures(deck, step, (slew_key, load_keys))
+            settle_measures(deck, cell, step, (slew_key, load_keys))
     rest_measures(deck, cell, first, steps, "screen")
     controls(deck)
     return deck
@@ -344,7 +367,7 @@ def charge_deck(name, cell, ports, corner, netlist, pin, state, load=CHARGE_LOAD
     deck = Deck(name, f"{cell.name} charge of {pin} under {state.label} at {number(load)} pF, {corner.name}",
                 kind="charge")
     header(deck, corner, netlist)
-    transient(deck, cell, ports, steps, first, load)
+    transient(deck, cell, ports, steps, first, output_loads(cell, load))
     for step in steps:
         span = f"from={instant(step.start)}n to={instant(step.end)}n"
         deck.measure("tran", f"{charge_label}_{pin}_{state.label}_{step.mark}", f"integ i(v{pin.lower()}) {span}",

@@ -7,9 +7,11 @@
 # (every side state, both edges) stays within the index's largest input
 # transition, 2.5074 ns, taken over every smaller input transition. A pass
 # output follows its input, so at the largest input transition it sits at the
-# bound by a few ps whatever the load, and that input is left out. Every output
-# is loaded alike while the load is found, and the value is written at every
-# corner.
+# bound by a few ps whatever the load, and that input is left out. While the
+# load is found, the other outputs carry the index's smallest load and its top,
+# and the value is written at every corner. Every table holds the worse of two
+# runs, with the other outputs at the smallest load and at their
+# max_capacitance.
 
 from liberty.types import Attribute, EscapedString, Group
 

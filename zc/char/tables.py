@@ -48,12 +48,15 @@ def output_rises(sense, input_mark):
 # -- Tables of one arc ---------------------------------------------------------
 
 def arc_table(points, stimulus, output, output_rising, quantity, slews, loads, where):
-    # points: list of ((input, state, output, mark, slew, load, quantity), value)
+    # points: list of ((input, state, output, mark, slew, loads, quantity), value),
+    # where loads holds every output's load; loads here maps each load of the
+    # table to the outputs' loads that it is taken with
     mark = input_edge(stimulus.sense(output), output_rising)
     keys = [(slew, load) for slew in slews for load in loads]
-    wanted = [((slew, load), value) for (pin, state, out, edge, slew, load, kind), value in points
+    columns = {assigned: load for load, assigned in loads.items()}
+    wanted = [((slew, columns[assigned]), value) for (pin, state, out, edge, slew, assigned, kind), value in points
               if (pin, state, out, edge, kind) == (stimulus.input, stimulus.state.label, output, mark, quantity)
-              and slew in slews and load in loads]
+              and slew in slews and assigned in columns]
     try:
         edge = "rise" if output_rising else "fall"
         return assemble(wanted, keys, f"{where} {quantity} {stimulus.label} {output} {edge}")
@@ -80,12 +83,13 @@ def check_positive(table, what):
 
 # -- Energy --------------------------------------------------------------------
 
-def internal_energy(vdd, charge, rest_current, window, load, supplied_rises):
+def internal_energy(vdd, charge, rest_current, window, supplied_loads):
     # charge and rest current as ngspice gives them for the supply source
-    # (negative when it delivers); supplied_rises counts outputs that the
-    # supply charged on this edge, whose C V^2 is the load's and not the cell's.
+    # (negative when it delivers); supplied_loads holds the load of every
+    # output that the supply charged on this edge, whose C V^2 is the load's
+    # and not the cell's.
     delivered = -(charge - rest_current * window)
-    return vdd * delivered - supplied_rises * load * vdd * vdd
+    return vdd * delivered - sum(supplied_loads) * vdd * vdd
 
 
 def supply_charges(charge, rest_current, window, load, vdd, share=0.5):

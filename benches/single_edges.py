@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# benches/unequal_loads.py  Liberty arcs against runs with unequal loads
+# benches/single_edges.py  Liberty arcs against single edges from rest
 # =============================================================================
 
 import argparse
@@ -20,9 +20,9 @@ from zc.char.grid import DELAY_SHARE, SLEW_HIGH, SLEW_LOW, full_ramp
 from zc.char.runs import Pool, RunError
 from zc.char.tables import input_edge
 
-CASES = Path("tests/cases/unequal_loads.csv")
+CASES = Path("tests/cases/single_edges.csv")
 LIBRARIES = Path("build/lib")
-RUNS = Path("build/unequal_loads")
+RUNS = Path("build/single_edges")
 LABEL = r"unl_[a-z0-9_]+"
 
 RELATIVE = 0.05
@@ -35,7 +35,8 @@ SETTLE_NS_PER_PF = 25.0
 REST_SHARE = 0.02
 TAIL_NS = 0.01
 
-COLUMNS = ("name", "cell", "input", "output", "edge", "quantity", "corner", "slew_ns", "load_pf", "other_pf")
+COLUMNS = ("name", "cell", "input", "output", "edge", "quantity", "corner", "state", "slew_ns", "load_pf",
+           "other_pf")
 QUANTITIES = {"delay": "cell", "transition": "transition"}
 
 
@@ -54,7 +55,8 @@ class Case:
     corner: str
     slew_ns: float
     load_pf: float
-    other_pf: float
+    other_pf: object
+    state: str = ""
 
     @property
     def table(self):
@@ -91,9 +93,11 @@ def read_cases(path=CASES):
             raise BenchError(f"{where}: edge {row['edge']!r} is neither rise nor fall")
         if row["quantity"] not in QUANTITIES:
             raise BenchError(f"{where}: quantity {row['quantity']!r} is neither delay nor transition")
+        # "ends" takes the other outputs at both ends of their allowed load
+        other = None if row["other_pf"] == "ends" else positive(row, "other_pf", where)
         cases.append(Case(row["name"], row["cell"], row["input"], row["output"], row["edge"], row["quantity"],
-                          row["corner"], positive(row, "slew_ns", where), positive(row, "load_pf", where),
-                          positive(row, "other_pf", where)))
+                          row["corner"], positive(row, "slew_ns", where), positive(row, "load_pf", where), other,
+                          row["state"]))
     names = [case.name for case in cases]
     if len(set(names)) != len(names):
         raise BenchError(f"{path}: case names repeat")
@@ -113,8 +117,8 @@ def bilinear(index_1, index_2, values, x, y):
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
 
-def liberty_value(path, case):
-    # the table's value at the case's point, in ns
+def liberty_table(path, case):
+    # index_1, index_2, values and the library's cell group
     try:
         library = parse_liberty(Path(path).read_text())
         cell = library.get_group("cell", case.cell)
@@ -130,24 +134,45 @@ def liberty_value(path, case):
         raise
     except Exception as error:
         raise BenchError(f"{path}: no {case.table} of {case.cell} {case.input} to {case.output}: {error}") from None
+    return slews, loads, values, cell
+
+
+def liberty_value(path, case):
+    # the table's value at the case's point, in ns
+    slews, loads, values, _ = liberty_table(path, case)
     return bilinear(slews, loads, values, case.slew_ns, case.load_pf)
+
+
+def other_ends(path, case, outputs):
+    # the other outputs' allowed load: the table's smallest load up to each
+    # one's max_capacitance
+    _, loads, _, cell = liberty_table(path, case)
+    ends = []
+    for other in outputs:
+        if other == case.output:
+            continue
+        try:
+            ends.append((other, float(cell.get_group("pin", other)["max_capacitance"])))
+        except Exception as error:
+            raise BenchError(f"{path}: {case.cell} {other} has no max_capacitance: {error}") from None
+    return [{other: loads[0] for other, _ in ends}, dict(ends)]
 
 
 # -- Decks ---------------------------------------------------------------------
 
-def edge_deck(case, cell, ports, corner, include, state, sense):
+def edge_deck(case, cell, ports, corner, include, state, sense, others):
     # One input edge from the operating point of its side state; every node
-    # holds still until the ramp starts.
+    # holds still until the ramp starts. others: the other outputs' loads.
     rising_input = input_edge(sense, case.edge == "rise") == "r"
     before, after = (0.0, corner.vdd) if rising_input else (corner.vdd, 0.0)
+    loads = {**others, case.output: case.load_pf}
     ramp_end = START_NS + full_ramp(case.slew_ns)
-    end = ramp_end + SETTLE_NS + SETTLE_NS_PER_PF * max(case.load_pf, case.other_pf)
-    loads = {output: case.other_pf for output in cell.outputs}
-    loads[case.output] = case.load_pf
+    end = ramp_end + SETTLE_NS + SETTLE_NS_PER_PF * max(loads.values())
 
-    name = f"{case.name}.{state.label}"
+    shown = "_".join(f"{load:g}" for output, load in sorted(others.items()))
+    name = f"{case.name}.{state.label}.{shown}"
     deck = Deck(name, f"{cell.name} {case.input} to {case.output} {case.edge} under {state.label} at {corner.name}",
-                kind="unequal")
+                kind="edge")
     nodes = {cell.power: "supply", cell.ground: "0", **{pin: pin.lower() for pin in cell.pins}}
     deck.lines += [
         f".lib cornerMOSlv.lib {corner.section}",
@@ -198,6 +223,12 @@ def judge(simulated_ns, table_ns, relative=RELATIVE, absolute=ABSOLUTE_NS):
     return simulated_ns - table_ns <= limit, limit
 
 
+def agree(simulated_ns, table_ns, relative=RELATIVE, absolute=ABSOLUTE_NS):
+    # Liberty agrees when it lies within 5% or 2 ps of the run on either side.
+    holds, limit = judge(simulated_ns, table_ns, relative, absolute)
+    return holds and table_ns - simulated_ns <= limit, limit
+
+
 def worst(values):
     # values: {state label: ns}; the slowest state and its figure
     if not values:
@@ -232,36 +263,50 @@ def run_cases(cases, pool, libraries=LIBRARIES):
         if case.input not in cell.inputs or case.output not in cell.outputs:
             raise BenchError(f"case {case.name}: {cell.name} has no arc from {case.input} to {case.output}")
         include = Path("..", "..", "extracted", netlist.name).as_posix()
-        states = side_states(cell, case.input, case.output)
+        library = Path(libraries) / f"zc_{case.corner}.lib"
+        # a named side state, or every one
+        states = [(state, sense) for state, sense in side_states(cell, case.input, case.output)
+                  if case.state in ("", state.label)]
         if not states:
-            raise BenchError(f"case {case.name}: {case.output} never follows {case.input}")
-        decks = [(state, edge_deck(case, cell, ports, corner, include, state, sense)) for state, sense in states]
-        jobs.append((case, corner, [(state, deck, pool.submit(deck)) for state, deck in decks]))
+            raise BenchError(f"case {case.name}: {case.output} does not follow {case.input} under "
+                             f"{case.state or 'any side state'}")
+        if case.other_pf is None:
+            choices = other_ends(library, case, cell.outputs)
+        else:
+            choices = [{other: case.other_pf for other in cell.outputs if other != case.output}]
+        runs = []
+        for state, sense in states:
+            for others in choices:
+                deck = edge_deck(case, cell, ports, corner, include, state, sense, others)
+                label = " ".join([state.label] + [f"{other}={load:g}" for other, load in others.items()])
+                runs.append((label, deck, pool.submit(deck)))
+        jobs.append((case, corner, library, runs))
 
     outcomes = []
-    for case, corner, runs in jobs:
+    for case, corner, library, runs in jobs:
         values = {}
-        for state, deck, future in runs:
+        for label, deck, future in runs:
             found = {meaning[0]: value for meaning, value in future.result().values()}
             settled(case, corner.vdd, found["rest"], deck.where)
-            values[state.label] = found[case.quantity] * 1e9
+            values[label] = found[case.quantity] * 1e9
         state, simulated = worst(values)
-        table = liberty_value(Path(libraries) / f"zc_{case.corner}.lib", case)
-        holds, limit = judge(simulated, table)
+        table = liberty_value(library, case)
+        holds, limit = (judge if case.other_pf is not None else agree)(simulated, table)
         outcomes.append(Outcome(case, state, simulated, table, limit, holds))
     return outcomes
 
 
 def report(outcomes):
-    lines = [f"{'case':<34} {'state':>8} {'run (ps)':>10} {'Liberty (ps)':>13} {'limit (ps)':>11}  holds"]
+    lines = [f"{'case':<38} {'worst state and loads':>24} {'run (ps)':>10} {'Liberty (ps)':>13} "
+             f"{'limit (ps)':>11}  holds"]
     for item in outcomes:
-        lines.append(f"{item.case.name:<34} {item.state:>8} {item.simulated_ns * 1e3:>10.1f} "
+        lines.append(f"{item.case.name:<38} {item.state:>24} {item.simulated_ns * 1e3:>10.1f} "
                      f"{item.table_ns * 1e3:>13.1f} {item.limit_ns * 1e3:>11.1f}  {'yes' if item.holds else 'no'}")
     return "\n".join(lines)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 benches/unequal_loads.py")
+    parser = argparse.ArgumentParser(prog="python3 benches/single_edges.py")
     parser.add_argument("--cases", type=Path, default=CASES)
     parser.add_argument("--only", nargs="+", metavar="NAME")
     parser.add_argument("--workers", type=int, default=2)
@@ -279,7 +324,7 @@ def main(argv=None):
         finally:
             pool.close()
     except (BenchError, CellError, CornerError, RunError, OSError) as error:
-        print(f"unequal_loads: {error}", file=sys.stderr)
+        print(f"single_edges: {error}", file=sys.stderr)
         return 1
     print(report(outcomes))
     return 0 if all(item.holds for item in outcomes) else 1

@@ -17,11 +17,11 @@ The cell abuts sg13g2_stdcell on CoreSite rows.
 
 | item | value |
 |---|---|
-| transistors | 4 |
-| width | 6 sites (2.88 um) |
+| transistors | 6 |
+| width | 7 sites (3.36 um) |
 | height | 3.78 um |
-| area | 10.89 um2 |
-| sg13g2_inv_2 + sg13g2_inv_2 | 8 sites, 14.52 um2 |
+| area | 12.70 um2 |
+| sg13g2_inv_2 + sg13g2_buf_2 | 9 sites, 16.33 um2 |
 
 ## 3 Pins
 
@@ -29,20 +29,20 @@ Input capacitance is charge over swing, and an output driven only through pass d
 
 | pin | direction | C typ (fF) | C slow (fF) | max C (fF) |
 |---|---|---|---|---|
-| CIN_N | input | 6.20 | 5.96 |  |
+| CIN_N | input | 9.16 | 8.80 |  |
 | COUT | output |  |  | 600 |
 | COUT_N | output |  |  | 600 |
 
 ## 4 Delay and energy
 
-Each arc is quoted at an input transition of 0.0966 ns and a load of 25.70 fF, the middle of the cell's own load index. Liberty holds the largest delay and, apart from it, the largest transition over the side states kept in screening, so the two can come from different states. Energy is the internal energy of one output edge, drawn from the supplies less leakage, averaged over the kept states. A pass output takes its charge from the input driver, so such an edge can read slightly below zero.
+Each arc is quoted at an input transition of 0.0966 ns and a load of 25.70 fF, the middle of the cell's own load index. Liberty holds the largest delay and, apart from it, the largest transition over the side states kept in screening, so the two can come from different states. Every table holds over the other output's allowed load, because each point takes the worse of two runs, one with 1 fF on the other output and one with its max_capacitance. Energy is the internal energy of one output edge, drawn from the supplies less leakage, averaged over the kept states, with 1 fF on the other output. A pass output takes its charge from the input driver, so such an edge can read slightly below zero.
 
 | arc | output | delay typ (ps) | delay slow (ps) | transition typ (ps) | transition slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|---|---|
-| CIN_N to COUT | rise | 91.3 | 121.1 | 71.6 | 103.6 | 7.35 | 5.89 |
-| CIN_N to COUT | fall | 83.9 | 111.3 | 54.9 | 82.3 | 2.94 | 2.45 |
-| CIN_N to COUT_N | rise | 155.1 | 227.2 | 62.7 | 97.5 | 2.94 | 2.45 |
-| CIN_N to COUT_N | fall | 165.8 | 242.9 | 55.5 | 89.3 | 7.35 | 5.89 |
+| CIN_N to COUT | rise | 85.1 | 111.7 | 63.9 | 90.4 | 8.99 | 7.19 |
+| CIN_N to COUT | fall | 78.8 | 103.2 | 50.0 | 73.2 | 2.50 | 2.16 |
+| CIN_N to COUT_N | rise | 116.5 | 164.1 | 60.0 | 93.3 | 2.61 | 2.16 |
+| CIN_N to COUT_N | fall | 117.9 | 167.3 | 49.6 | 80.3 | 9.17 | 7.25 |
 
 ## 5 Leakage
 
@@ -50,8 +50,8 @@ Leakage is given for every input state.
 
 | state | typ (pW) | slow (pW) |
 |---|---|---|
-| !CIN_N | 232.0 | 1213.6 |
-| CIN_N | 232.0 | 1213.6 |
+| !CIN_N | 269.5 | 1345.5 |
+| CIN_N | 310.5 | 1688.5 |
 
 ## 7 Runs
 

@@ -50,22 +50,22 @@ An output follows each input below through a pass device, so the input's driver 
 
 ## 4 Delay and energy
 
-Each arc is quoted at an input transition of 0.0966 ns and a load of 3.46 fF, the middle of the cell's own load index. Liberty holds the largest delay and, apart from it, the largest transition over the side states kept in screening, so the two can come from different states. Energy is the internal energy of one output edge, drawn from the supplies less leakage, averaged over the kept states. A pass output takes its charge from the input driver, so such an edge can read slightly below zero.
+Each arc is quoted at an input transition of 0.0966 ns and a load of 3.46 fF, the middle of the cell's own load index. Liberty holds the largest delay and, apart from it, the largest transition over the side states kept in screening, so the two can come from different states. Every table holds over the other output's allowed load, because each point takes the worse of two runs, one with 1 fF on the other output and one with its max_capacitance. Energy is the internal energy of one output edge, drawn from the supplies less leakage, averaged over the kept states, with 1 fF on the other output. A pass output takes its charge from the input driver, so such an edge can read slightly below zero.
 
 | arc | output | delay typ (ps) | delay slow (ps) | transition typ (ps) | transition slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to S | rise | 196.3 | 296.5 | 138.9 | 177.2 | 1.30 | 1.07 |
-| A to S | fall | 153.0 | 235.6 | 126.0 | 162.5 | 4.94 | 4.15 |
-| B to S | rise | 198.1 | 301.9 | 111.0 | 172.7 | 5.72 | 4.58 |
-| B to S | fall | 168.2 | 266.1 | 77.0 | 129.0 | 5.58 | 4.62 |
-| CIN_N to S | rise | 110.5 | 160.1 | 114.3 | 166.0 | 0.43 | 0.29 |
-| CIN_N to S | fall | 95.9 | 139.8 | 105.7 | 123.5 | 0.48 | 0.49 |
-| A to COUT_N | rise | 99.4 | 138.7 | 42.6 | 64.1 | 9.91 | 7.91 |
-| A to COUT_N | fall | 104.8 | 147.5 | 38.4 | 60.3 | -2.10 | -1.47 |
-| B to COUT_N | rise | 120.0 | 169.0 | 45.6 | 71.8 | 10.67 | 8.45 |
-| B to COUT_N | fall | 116.9 | 163.5 | 42.1 | 65.0 | -0.36 | -0.13 |
-| CIN_N to COUT_N | rise | 41.8 | 58.8 | 120.3 | 135.4 | -1.45 | -1.33 |
-| CIN_N to COUT_N | fall | 45.2 | 62.2 | 107.6 | 118.9 | 1.46 | 1.33 |
+| A to S | rise | 196.5 | 296.8 | 138.9 | 177.2 | 0.93 | 0.76 |
+| A to S | fall | 153.1 | 235.8 | 126.0 | 162.5 | 4.92 | 4.14 |
+| B to S | rise | 198.3 | 302.1 | 111.0 | 172.7 | 5.20 | 4.15 |
+| B to S | fall | 168.3 | 266.3 | 77.0 | 128.9 | 5.55 | 4.59 |
+| CIN_N to S | rise | 110.5 | 160.1 | 114.4 | 166.1 | 0.43 | 0.29 |
+| CIN_N to S | fall | 95.9 | 139.8 | 105.9 | 123.5 | 0.48 | 0.49 |
+| A to COUT_N | rise | 100.0 | 139.6 | 42.9 | 64.9 | 9.03 | 7.19 |
+| A to COUT_N | fall | 105.4 | 148.6 | 38.9 | 61.2 | -2.14 | -1.49 |
+| B to COUT_N | rise | 120.7 | 170.0 | 46.5 | 73.0 | 9.71 | 7.69 |
+| B to COUT_N | fall | 117.6 | 164.5 | 43.5 | 66.8 | -0.37 | -0.13 |
+| CIN_N to COUT_N | rise | 41.8 | 58.8 | 120.4 | 135.7 | -1.45 | -1.33 |
+| CIN_N to COUT_N | fall | 45.3 | 62.2 | 107.7 | 119.3 | 1.46 | 1.33 |
 
 ## 5 Leakage
 

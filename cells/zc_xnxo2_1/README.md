@@ -33,7 +33,7 @@ Input capacitance is charge over swing, and an output driven only through pass d
 |---|---|---|---|---|
 | A | input | 7.30 | 7.34 |  |
 | B | input | 9.23 | 9.05 |  |
-| X | output |  |  | 177 |
+| X | output |  |  | 176 |
 | XN | output |  |  | 142 |
 
 An output follows each input below through a pass device, so the input's driver also charges that output's load. With 23.4 fF on every output, the driver carries the charge below, given as charge over swing on the worst edge and side state.
@@ -45,18 +45,18 @@ An output follows each input below through a pass device, so the input's driver 
 
 ## 4 Delay and energy
 
-Each arc is quoted at an input transition of 0.0966 ns and a load of 14.10 fF, the middle of the cell's own load index. Liberty holds the largest delay and, apart from it, the largest transition over the side states kept in screening, so the two can come from different states. Energy is the internal energy of one output edge, drawn from the supplies less leakage, averaged over the kept states. A pass output takes its charge from the input driver, so such an edge can read slightly below zero.
+Each arc is quoted at an input transition of 0.0966 ns and a load of 14.10 fF, the middle of the cell's own load index. Liberty holds the largest delay and, apart from it, the largest transition over the side states kept in screening, so the two can come from different states. Every table holds over the other output's allowed load, because each point takes the worse of two runs, one with 1 fF on the other output and one with its max_capacitance. Energy is the internal energy of one output edge, drawn from the supplies less leakage, averaged over the kept states, with 1 fF on the other output. A pass output takes its charge from the input driver, so such an edge can read slightly below zero.
 
 | arc | output | delay typ (ps) | delay slow (ps) | transition typ (ps) | transition slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to X | rise | 126.2 | 176.5 | 149.4 | 188.1 | -0.41 | -0.27 |
-| A to X | fall | 142.7 | 213.9 | 152.6 | 215.5 | 1.25 | 1.01 |
-| B to X | rise | 132.1 | 180.2 | 112.5 | 174.7 | 2.58 | 1.99 |
-| B to X | fall | 158.8 | 242.3 | 163.4 | 234.4 | 2.53 | 2.07 |
-| A to XN | rise | 173.2 | 253.2 | 178.5 | 277.8 | 1.25 | 1.01 |
-| A to XN | fall | 116.2 | 167.8 | 123.6 | 163.1 | -0.41 | -0.27 |
-| B to XN | rise | 197.9 | 293.6 | 179.0 | 277.7 | 2.53 | 2.07 |
-| B to XN | fall | 120.1 | 168.9 | 91.5 | 154.1 | 2.58 | 1.99 |
+| A to X | rise | 126.3 | 176.6 | 150.0 | 189.0 | -0.48 | -0.32 |
+| A to X | fall | 142.8 | 214.1 | 155.0 | 220.0 | 1.23 | 0.99 |
+| B to X | rise | 133.0 | 180.7 | 112.9 | 175.3 | 2.51 | 1.94 |
+| B to X | fall | 159.0 | 242.6 | 165.2 | 238.0 | 2.49 | 2.05 |
+| A to XN | rise | 173.1 | 253.2 | 177.7 | 276.4 | 1.25 | 1.01 |
+| A to XN | fall | 116.3 | 168.0 | 123.9 | 163.5 | -0.43 | -0.33 |
+| B to XN | rise | 197.9 | 293.8 | 181.2 | 276.4 | 2.51 | 2.06 |
+| B to XN | fall | 122.5 | 170.5 | 92.3 | 154.7 | 1.83 | 1.49 |
 
 ## 5 Leakage
 
