@@ -25,16 +25,17 @@ class AccuracyError(RuntimeError):
 
 
 def reference(deck):
-    # Every step is held to 0.5 ps. A 1 ps reference once stopped at the fast
-    # corner with "Timestep too small" at an input edge, and the two agree
-    # within 0.22% where both run.
-    found = [k for k, line in enumerate(deck.lines) if line.startswith(".tran ")]
-    if len(found) != 1:
-        raise AccuracyError(f"{deck.name}: {len(found)} .tran lines")
-    stop = deck.lines[found[0]].split()[2]
+    # Every step of every analysis is held to 0.5 ps. A 1 ps reference once
+    # stopped at the fast corner with "Timestep too small" at an input edge,
+    # and the two agree within 0.22% where both run.
+    found = [k for k, line in enumerate(deck.control or []) if line.startswith("tran ")]
+    if not found:
+        raise AccuracyError(f"{deck.name}: no transient analysis")
     copy = decks.Deck(deck.name + ".ref", f"{deck.title}, {REFERENCE_STEP_NS * 1000:g} ps step", list(deck.lines),
-                      dict(deck.labels), kind=deck.kind)
-    copy.lines[found[0]] = f".tran {REFERENCE_STEP_NS}n {stop} 0 {REFERENCE_STEP_NS}n"
+                      dict(deck.labels), kind=deck.kind, control=list(deck.control), vdd=deck.vdd)
+    for k in found:
+        stop = deck.control[k].split()[2]
+        copy.control[k] = f"tran {REFERENCE_STEP_NS}n {stop} 0 {REFERENCE_STEP_NS}n"
     return copy
 
 

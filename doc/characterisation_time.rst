@@ -8,16 +8,20 @@ Characterisation time
 1 Method
 --------
 
-zc/char characterises a cell on walks. One transient holds one input, one side state and one
-load, and walks every input transition, rising and falling, so one run fills a row of a table for
-both edges. A screening deck for each grid point walks every input in every side state, and side
-states that differ only in inputs outside an arc's path are screened as one group (design review
-C1). Every side state within 5% of the worst on delay or on transition is kept, the two judged
-apart (H1). The window after each ramp is fitted to the screening runs of each cell and corner
-(C3). Each cell gets its own load index, and loads are added where a table bends. Every point of a
-table is run twice, with the other output at the index's smallest load and at its
-max_capacitance, and takes the worse of the two, so the screening and the tables of a two-output
-cell cost about three times as many runs as with one load on both outputs.
+zc/char characterises a cell one input edge at a time. Every edge is a transient analysis of its
+own, which starts from the DC operating point of its side state with the switching input at its
+starting level, so no edge inherits the charge that an earlier edge left on a node. One ngspice
+run (a deck) loads the netlist once and runs, from a control block, the edges of one input in
+one side state at one set of loads over every input transition, rising and falling, so one run
+fills a row of a table for both edges. A screening deck for each grid point runs every input in
+every side state, and side states that differ only in inputs outside an arc's path are screened
+as one group (design review C1). Every side state within 5% of the worst on delay or on
+transition is kept, the two judged apart (H1). The window after each ramp is fitted to the
+screening runs of each cell and corner (C3). Each cell gets its own load index, and loads are
+added where a table bends. Every point of a table is run twice, with the other output at the
+index's smallest load and at its max_capacitance, and takes the worse of the two, so the
+screening and the tables of a two-output cell cost about three times as many runs as with one
+load on both outputs.
 
 2 Measured time
 ---------------
@@ -41,53 +45,53 @@ earlier runs on 2 workers.
    * - zc_xnxo2_1
      - typ_1p20V_25C
      - 321
-     - 519
-     - 273.9
+     - 571
+     - 293.7
    * - zc_xnxo2_1
      - slow_1p08V_125C
      - 405
-     - 692
+     - 751
      -
    * - zc_xnxo2_1
      - fast_1p32V_m40C
      - 325
-     - 532
+     - 545
      -
    * - zc_cinv_2
      - typ_1p20V_25C
      - 95
-     - 133
-     - 58.2
+     - 135
+     - 55.0
    * - zc_cinv_2
      - slow_1p08V_125C
      - 91
-     - 119
+     - 105
      -
    * - zc_cinv_2
      - fast_1p32V_m40C
      - 91
-     - 119
+     - 106
      -
    * - zc_fa20c_1
      - typ_1p20V_25C
      - 605
-     - 1863
-     - 869.2
+     - 2061
+     - 948.8
    * - zc_fa20c_1
      - slow_1p08V_125C
      - 613
-     - 1979
+     - 2212
      -
    * - zc_fa20c_1
      - fast_1p32V_m40C
      - 623
-     - 1889
+     - 2036
      -
 
-The command took 1203.3 s on 7 workers. Its 7845 ngspice seconds come to about 65 minutes on
-2 workers, where the same cells with one load on both outputs took 14.5 minutes (zc_xnxo2_1
-152.3 s, zc_cinv_2 21.6 s and zc_fa20c_1 694.8 s). The rest of this section and sections 3 and 4
-give the figures of those earlier runs with one load.
+The command took 1299.5 s on 7 workers. Its 8522 ngspice seconds come to about 71 minutes on
+2 workers, where the same cells as walks with one load on both outputs took 14.5 minutes
+(zc_xnxo2_1 152.3 s, zc_cinv_2 21.6 s and zc_fa20c_1 694.8 s). The rest of this section and
+sections 3 and 4 give the figures of those earlier runs.
 
 The command took 869.2 s (14.5 minutes) in all. The slow corner of zc_xnxo2_1 holds 20 more runs
 for the max_capacitance search. The table below sets the wall time beside two earlier runs of
@@ -112,7 +116,7 @@ the same runs and table points.
      - 226.5
      - 38.1
      - 960.8
-   * - walks, now
+   * - walks with one load, after the thinning
      - 152.3
      - 21.6
      - 694.8
@@ -279,11 +283,11 @@ benches/walk_accuracy.py, which holds every step to 0.5 ps. Thinning the breakpo
 the 1% limit of that bench (MARKS_PER_RAMP of 20 gave 2.99%, MARK_RATIO of 1.3 gave 3.07%).
 
 The same bench (``python3 benches/walk_accuracy.py CELL --corner CORNER --loads 0.001 0.0234
---workers 2``, for both cells at typ and fast) shows that the walks put too few time points on a
+--workers 2``, for both cells at typ and fast) shows that the decks put too few time points on a
 sharp output edge in the middle of a slow input ramp, where only the even marks of the ramp fall. The COUT_N transitions of
 zc_cinv_2 are off by up to 3.9% at typ (4.2 ps on the falling edge at 23.4 fF) and 12.9% at fast
-(8.1 ps on the rising edge at 1 fF), and the B arcs of zc_xnxo2_1 at fast by up to 14.5% (a delay of
-1.35 ps against 1.18 ps) and 9.0% (45.6 ps against 50.1 ps), all at 1 fF and the two slowest input
+(8.1 ps on the rising edge at 1 fF), and the B arcs of zc_xnxo2_1 at fast by up to 14.5% (0.17 ps
+on a delay of about 1.2 ps) and by up to 4.8 ps, all at 1 fF and the two slowest input
 transitions. On the former zc_cinv_2, which drove COUT_N from COUT, a largest step of 5 ps at
 every load brought the cell to 3.15% and zc_xnxo2_1 to 6.7% at fast, for 1.3 to 1.9 times the
 ngspice time, so no setting was taken. The cases stand in

@@ -19,7 +19,7 @@ Which pairs change an output is taken from the paper's Tables 7 (S) and 8 (COUT_
 project's copies in tests/fixtures. Each output changes on 32 of the 56 ordered pairs. A pair that
 should change S or COUT_N and shows no crossing fails the run, and a pair that should not change
 it is entered as N. The run also fails unless both outputs are within 2% of the supply of the
-level given by the tables at the end of every window.
+level given by the tables at the start and at the end of every pair.
 
 The worst entry among the pairs where exactly one input switches names the arc and the side state
 whose table feeds Liberty. The characteriser must have kept that side state, and a pair of several
@@ -84,8 +84,8 @@ in the table below.
      - 0.0966 ns from 20 to 80%, the second value of the kit's index, as an ideal ramp
    * - Load
      - 4.35 fF on S and on COUT_N
-   * - Window of each vector
-     - 2 ns
+   * - Window of each pair
+     - 2 ns after the ramp starts
    * - Delay
      - from the 50% point of the switching inputs to the 50% point of the output
 
@@ -93,12 +93,11 @@ The load is the S load of the whole carry path study (section 2.1 of "Whole carr
 3 fF of net and the D pin of sg13g2_dfrbpq_1 (1.35 fF in the kit's slow Liberty). When several
 inputs switch, they ramp together, so they share one 50% point.
 
-One deck walks an Eulerian circuit of the complete directed graph on the eight vectors, so every
-vector is entered exactly once from every other one in 56 steps. The walk is 0 1 0 2 0 3 0 4 0 5 0
-6 0 7 1 2 1 3 1 4 1 5 1 6 1 7 2 3 2 4 2 5 2 6 2 7 3 4 3 5 3 6 3 7 4 5 4 6 4 7 5 6 5 7 6 7 0.
-Breakpoints are placed every ramp/40 across each ramp and then at intervals growing by 1.15, with a
-20 ps maximum step. A rerun of the walk with a 0.5 ps step and no breakpoints changed no entry by
-more than 0.06%. Both decks take about 13 s on two threads.
+Each of the 56 ordered pairs is a transient analysis of its own, which starts from the DC operating
+point of the earlier vector, so no entry depends on the vectors before it. One ngspice run holds
+the pairs of a corner and runs them from a control block, in the order of an Eulerian circuit of
+the complete directed graph on the eight vectors (0 1 0 2 0 3 ... 6 7 0). Breakpoints are placed
+every ramp/40 across each ramp and then at intervals growing by 1.15, with a 20 ps maximum step.
 
 4 Matrices
 ----------
@@ -142,14 +141,14 @@ The COUT_N matrix at typ_1p20V_25C was made by the same command.
 ========  =====  =====  =====  =====  =====  =====  =====  =====
 Previous  0      1      2      3      4      5      6      7
 ========  =====  =====  =====  =====  =====  =====  =====  =====
-0         N      N      122    N      110    N      75     78
-1         N      N      115    N      111    N      77     78
+0         N      N      122    N      110    N      76     79
+1         N      N      115    N      111    N      78     79
 2         77     49     N      47     N      87     N      N
-3         N      N      45     N      80     N      47     63
-4         73     50     N      71     N      43     N      N
+3         N      N      45     N      80     N      48     64
+4         74     51     N      71     N      43     N      N
 5         N      N      77     N      52     N      44     69
-6         87     87     N      111    N      118    N      N
-7         88     85     N      109    N      126    N      N
+6         88     88     N      111    N      118    N      N
+7         89     86     N      109    N      126    N      N
 ========  =====  =====  =====  =====  =====  =====  =====  =====
 
 The COUT_N matrix at slow_1p08V_125C was made by the same command.
@@ -157,14 +156,14 @@ The COUT_N matrix at slow_1p08V_125C was made by the same command.
 ========  =====  =====  =====  =====  =====  =====  =====  =====
 Previous  0      1      2      3      4      5      6      7
 ========  =====  =====  =====  =====  =====  =====  =====  =====
-0         N      N      171    N      155    N      98     101
-1         N      N      159    N      153    N      100    101
+0         N      N      171    N      155    N      100    103
+1         N      N      160    N      153    N      101    102
 2         100    68     N      66     N      104    N      N
-3         N      N      61     N      94     N      64     85
-4         99     68     N      79     N      59     N      N
+3         N      N      61     N      94     N      66     87
+4         100    69     N      79     N      60     N      N
 5         N      N      86     N      70     N      59     90
-6         115    114    N      152    N      165    N      N
-7         116    112    N      153    N      178    N      N
+6         117    116    N      152    N      166    N      N
+7         117    114    N      153    N      177    N      N
 ========  =====  =====  =====  =====  =====  =====  =====  =====
 
 The unrounded values are in build/matrices/zc_fa20c_1.CORNER.json, with a short summary beside
@@ -189,15 +188,15 @@ high, COUT_N rises through the carry transmission gate).
      - Side state of B
    * - typ_1p20V_25C
      - S
-     - 7-0 (214.6)
+     - 7-0 (214.7)
      - A, B, CIN_N
      - 2-0 (213.3)
      - a0cin_n0
    * - typ_1p20V_25C
      - COUT_N
-     - 7-5 (126.1)
+     - 7-5 (125.5)
      - B
-     - 7-5 (126.1)
+     - 7-5 (125.5)
      - a1cin_n1
    * - slow_1p08V_125C
      - S
@@ -207,22 +206,21 @@ high, COUT_N rises through the carry transmission gate).
      - a0cin_n0
    * - slow_1p08V_125C
      - COUT_N
-     - 7-5 (178.3)
+     - 7-5 (177.4)
      - B
-     - 7-5 (178.3)
+     - 7-5 (177.4)
      - a1cin_n1
 
 The side states are checked against the field outputs[].arcs[].kept of
-build/char/zc_fa20c_1.CORNER.json. The characteriser has not yet written that file for
-zc_fa20c_1, so the check fails at both corners and the command exits with status 1. It passes
-only when B to S keeps a0cin_n0 and B to COUT_N keeps a1cin_n1 at each corner.
+build/char/zc_fa20c_1.CORNER.json, and the command exits with status 1 if either is missing. The
+check passes at both corners, because B to S keeps a0cin_n0 and B to COUT_N keeps a1cin_n1.
 
 6 Pairs that STA cannot see
 ---------------------------
 
-At typ_1p20V_25C, S for 7-0 (A, B and CIN_N all fall) takes 214.6 ps, which is 1.3 ps (0.6%)
+At typ_1p20V_25C, S for 7-0 (A, B and CIN_N all fall) takes 214.7 ps, which is 1.4 ps (0.7%)
 more than the worst single-input pair. STA builds paths from single-input arcs, so it cannot see
-this delay, and the pair is listed as a miss. At slow_1p08V_125C the same pair takes 319.1 ps,
+this delay, and the pair is listed as a miss. At slow_1p08V_125C the same pair takes 319.2 ps,
 below the 322.6 ps of 2-0, and COUT_N has no miss at either corner.
 
 7 Comparison with the paper
@@ -248,10 +246,9 @@ of the entries are compared.
 tests/test_matrices.py simulates the worst S pair at typ_1p20V_25C again, in a deck of its own.
 The deck starts from the operating point of the earlier vector, holds a 1 ps step, and takes the
 input's 50% time from the ramp rather than from a measurement. The matrix entry must agree within
-3%. For S it agrees within 1% on every pair.
+3%.
 
-For COUT_N, single-pair decks give delays up to 3.4% longer than the walk (4-1 and 3-6 at typ).
-The inner node of a carry stack is held only through its B device while its A device is off, and
-the B device passes that level with a threshold drop. In vector 4 the inner nodes of the pMOS
-stacks are at 0.39 V after the 2 ns window of the walk, against 0.19 V at the operating point. The walk's value is kept, because a ripple adder leaves each vector within a
-clock period rather than at its operating point.
+Every pair starts from the operating point of the earlier vector, because a bit's A and B can hold
+for many clock periods while its carry moves. The inner node of a carry stack is held only through
+its B device while its A device is off, and the B device passes that level with a threshold drop,
+so the node reaches its operating point by leakage over hundreds of nanoseconds.

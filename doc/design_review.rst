@@ -573,3 +573,9 @@ with the test that now covers them.
      - A stage for each output of zc_cinv_2, and every table the worse of the other output at
        1 fF and at its max_capacitance.
      - tests/test_single_edges.py and tests/test_char_other_loads.py.
+   * - U2
+     - Edges began 2 ns into their side state, so zc_fa20c_1's CIN_N to COUT_N read 68 for 82 ps
+       (A=1 B=0, typ) and 160 for 196 ps (A=0 B=1, slow).
+     - high
+     - Every edge from its side state's operating point.
+     - tests/test_single_edges.py.

@@ -101,3 +101,11 @@ def test_point_outside_table_fails():
     points = [(key, 1e-10) for key in KEYS] + [((0.0966, 0.001), 1e-10)]
     with pytest.raises(LogError, match="outside"):
         assemble(points, KEYS, "table")
+
+
+def test_a_wave_out_of_order_fails():
+    # ngspice only warns of such a wave, and then measures the wrong edge
+    text = ("Warning : voltage source vb has non-increasing PWL time points.\n"
+            "zcd_b_a1_x_r_s0_l0 = 1.148e-11 targ= 1.0e-09 trig= 1.0e-09\n")
+    with pytest.raises(LogError, match="non-increasing"):
+        parse_log(text, ["zcd_b_a1_x_r_s0_l0"], "wave")

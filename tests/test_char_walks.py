@@ -30,27 +30,22 @@ def stimulus(label):
 # -- Breakpoints ---------------------------------------------------------------
 
 def test_marks_cover_each_ramp_evenly_and_grow_after_each_start():
-    steps = decks.walk_steps(stimulus("a_b0"), 0.001, [0.6408], decks.Window(1.0, 0.0))
-    times = [float(line.split()[1].rstrip("n")) for line in decks.marks(steps).splitlines()[2:]]
-    first = steps[0]
-    ramp = grid.full_ramp(first.slew)
-    inside = [time for time in times if first.start < time <= first.ramp_end + 1e-9]
+    step = decks.walk_steps(stimulus("a_b0"), 0.001, [0.6408], decks.Window(1.0, 0.0))[0]
+    times = [float(time) for time in decks.mark_times(step)]
+    ramp = grid.full_ramp(step.slew)
+    inside = [time for time in times if step.start < time <= step.ramp_end + 1e-9]
     assert len(inside) >= decks.MARKS_PER_RAMP
-    after = sorted(time - first.start for time in times if first.ramp_end < time < first.end)
+    after = sorted(time - step.start for time in times if step.ramp_end < time < step.end)
     assert after[-1] / after[-2] < decks.MARK_RATIO + 1e-3
     assert max(b - a for a, b in zip(inside, inside[1:])) <= ramp / decks.MARKS_PER_RAMP + 1e-6
 
 
-def mark_times(steps):
-    return [float(line.split()[1].rstrip("n")) for line in decks.marks(steps).splitlines()[2:]]
-
-
 def test_slow_ramp_keeps_only_the_first_geometric_mark_early():
-    steps = decks.walk_steps(stimulus("a_b0"), 0.001, [grid.SLEWS_NS[-1]], decks.Window(1.0, 0.0))
-    first = steps[0]
-    ramp = grid.full_ramp(first.slew)
+    step = decks.walk_steps(stimulus("a_b0"), 0.001, [grid.SLEWS_NS[-1]], decks.Window(1.0, 0.0))[0]
+    ramp = grid.full_ramp(step.slew)
     spacing = ramp / decks.MARKS_PER_RAMP
-    offsets = [time - first.start for time in mark_times(steps) if first.start < time <= first.ramp_end + 1e-9]
+    offsets = [float(time) - step.start for time in decks.mark_times(step)
+               if step.start < float(time) <= step.ramp_end + 1e-9]
     geometric = [offset for offset in offsets if abs(offset / spacing - round(offset / spacing)) > 1e-3]
     assert geometric[0] == pytest.approx(decks.FIRST_MARK_NS, abs=1e-5)
     assert len(geometric) > 1
@@ -60,30 +55,26 @@ def test_slow_ramp_keeps_only_the_first_geometric_mark_early():
 
 
 def test_fast_ramp_keeps_every_geometric_mark():
-    steps = decks.walk_steps(stimulus("a_b0"), 0.001, [grid.SLEWS_NS[0]], decks.Window(1.0, 0.0))
-    first = steps[0]
-    assert grid.full_ramp(first.slew) / decks.MARKS_PER_RAMP < decks.FIRST_MARK_NS
-    offsets = [time - first.start for time in mark_times(steps)]
+    step = decks.walk_steps(stimulus("a_b0"), 0.001, [grid.SLEWS_NS[0]], decks.Window(1.0, 0.0))[0]
+    assert grid.full_ramp(step.slew) / decks.MARKS_PER_RAMP < decks.FIRST_MARK_NS
+    offsets = [float(time) - step.start for time in decks.mark_times(step)]
     offset = decks.FIRST_MARK_NS
-    while offset < first.end - first.start:
+    while offset < step.end - step.start:
         assert min(abs(offset - other) for other in offsets) < 1e-5, offset
         offset *= decks.MARK_RATIO
 
 
-def test_marks_strictly_increase_late_in_a_long_walk():
-    steps = decks.walk_steps(stimulus("b_a1"), 0.3, list(grid.SLEWS_NS), decks.GENEROUS)
-    times = mark_times(steps)
-    assert steps[-1].start > 100
-    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+def test_marks_strictly_increase_for_every_edge():
+    for step in decks.walk_steps(stimulus("b_a1"), 0.3, list(grid.SLEWS_NS), decks.GENEROUS):
+        times = [float(time) for time in decks.mark_times(step)]
+        assert all(later > earlier for earlier, later in zip(times, times[1:]))
 
 
-def test_edges_late_in_a_long_walk_are_written_to_the_femtosecond():
-    steps = decks.walk_steps(stimulus("b_a1"), 0.3, list(grid.SLEWS_NS), decks.GENEROUS)
-    late = [step for step in steps if step.start > 100]
-    assert late
-    for step in late:
-        for time in (step.start, step.ramp_end, step.end):
-            assert abs(float(decks.instant(time)) - time) <= 0.5e-6
+@pytest.mark.parametrize("points", [[("0", "0"), ("1.000000", "0"), ("0.900000", "1.2")],
+                                    [("0", "0"), ("1.000000", "0"), ("1.000000", "1.2")]])
+def test_a_wave_whose_times_do_not_increase_is_refused(points):
+    with pytest.raises(ValueError, match="do not strictly increase"):
+        decks.pwl("vb", points)
 
 
 def test_six_digits_lose_the_picosecond_past_100_ns():
@@ -92,14 +83,48 @@ def test_six_digits_lose_the_picosecond_past_100_ns():
     assert abs(float(decks.instant(time)) - time) <= 0.5e-6
 
 
+# -- One analysis an edge --------------------------------------------------------
+
+def test_every_edge_is_an_analysis_from_its_own_operating_point():
+    ports = ("A", "B", "X", "XN", "VDD", "VSS")
+    deck = decks.walk_deck("walk", CELL, ports, TYP, "cell.spice", stimulus("b_a1"), 0.001, list(grid.SLEWS_NS),
+                           list(range(len(grid.SLEWS_NS))), 0, decks.Window(0.15, 25.0))
+    control = deck.control
+    trans = [k for k, line in enumerate(control) if line.startswith("tran ")]
+    assert len(trans) == 2 * len(grid.SLEWS_NS)
+    assert not any(line.startswith(".tran") for line in deck.lines)
+    for number, k in enumerate(trans):
+        rising = number % 2 == 0
+        alters = control[k - 3:k]
+        assert [line.split()[1] for line in alters] == ["@va[pwl]", "@vb[pwl]", "@vmark[pwl]"]
+        assert alters[0] == "alter @va[pwl] = [ 0n 1.2 ]"
+        wave = alters[1].split("[ ")[1].split()
+        assert wave[:2] == (["0n", "0"] if rising else ["0n", "1.2"])
+        assert wave[2] == f"{decks.instant(decks.START_NS)}n"
+    measured = [line for line in control if line.startswith("meas tran zcd_")]
+    assert len(measured) == 2 * len(grid.SLEWS_NS) * 2
+    assert all("val=0.6 " in line for line in measured)
+    assert control.count("destroy all") == len(trans)
+
+
+def test_rests_are_read_at_the_start_and_end_of_every_edge():
+    ports = ("A", "B", "X", "XN", "VDD", "VSS")
+    deck = decks.walk_deck("walk", CELL, ports, TYP, "cell.spice", stimulus("b_a1"), 0.001, [grid.SLEWS_NS[0]],
+                           [0], 0, decks.Window(0.15, 25.0))
+    rests = {(meaning[2], meaning[3]): meaning[4] for meaning in deck.labels.values() if meaning[0] == "rest"}
+    assert rests[("1b", "X")] == 1 and rests[("1e", "X")] == 0
+    assert rests[("2b", "X")] == 0 and rests[("2e", "X")] == 1
+
+
 # -- Screening deck ------------------------------------------------------------
 
-def test_screening_deck_measures_every_stimulus_and_no_setup_step():
+def test_screening_deck_measures_every_stimulus_each_from_its_operating_point():
     chosen = stimuli(CELL)
     deck = decks.screen_deck("screen", CELL, ("A", "B", "X", "XN", "VDD", "VSS"), TYP, "cell.spice", chosen,
                              0.0966, 0.001, 1, 0)
     delays = [meaning for meaning in deck.labels.values() if meaning[0] == "delay"]
     assert len(delays) == sum(2 * len(entry.outputs) for entry in chosen)
+    assert sum(line.startswith("tran ") for line in deck.control) == 2 * len(chosen)
     settles = {meaning[1] for meaning in deck.labels.values() if meaning[0] == "settle"}
     assert settles == {"X", "XN", "BN"}
     assert ".option seed=1 reltol=0.01" in deck.text()

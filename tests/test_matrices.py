@@ -124,6 +124,10 @@ def test_side_state_of_a_single_input_pair():
 
 # -- Logs ----------------------------------------------------------------------
 
+# matrices_fa20c_typ.out is ngspice's log of the deck of plan() on
+# build/kpex/zc_fa20c_1.spice; the garbled and missing cases edit its line of
+# zcmd_s_2_0.
+
 def case(name):
     return (CASES / name).read_text()
 
@@ -163,10 +167,11 @@ def test_log_lacking_a_pair_fails():
 
 
 def test_pair_without_crossing_fails_naming_it():
-    # the committed run is the same walk on a netlist whose carry
-    # transmission gate was removed, so COUT_N never follows CIN_N
+    # the committed run is the same deck on the klayout-pex netlist with the
+    # carry transmission gate (xm8 and xm20) removed, so COUT_N never follows
+    # CIN_N
     walk = plan()
-    with pytest.raises(matrices.MatrixError, match="COUT_N should switch from vector 3 to 2"):
+    with pytest.raises(matrices.MatrixError, match="COUT_N should switch from vector 0 to 2"):
         matrices.read_log(walk, matrices.walk_deck(walk), case("matrices_fa20c_typ_nocross.out"), "nocross")
 
 
@@ -186,7 +191,8 @@ def test_output_off_its_rail_at_a_window_end_fails(share, fails):
     walk = plan()
     deck = matrices.walk_deck(walk)
     values = settled(walk, deck)
-    label = "zcmv_s_w5"
+    label = next(label for label, meaning in deck.labels.items()
+                 if meaning[0] == "rest" and meaning[1] == "S" and meaning[3] == 5 and label.endswith("_e"))
     vector = deck.labels[label][2]
     values[label] += share * walk.corner.vdd * (-1 if walk.levels["S"][vector] else 1)
     if fails:

@@ -39,10 +39,11 @@ def test_reference_holds_every_step_to_half_a_picosecond():
     copy = walk_accuracy.reference(deck)
     step = walk_accuracy.REFERENCE_STEP_NS
     assert step <= 0.0005
-    changed = [(old, new) for old, new in zip(deck.lines, copy.lines) if old != new]
-    assert len(copy.lines) == len(deck.lines) and len(changed) == 1
-    old, new = changed[0]
-    assert new == f".tran {step}n {old.split()[2]} 0 {step}n"
+    assert copy.lines == deck.lines
+    changed = [(old, new) for old, new in zip(deck.control, copy.control) if old != new]
+    assert len(copy.control) == len(deck.control) and len(changed) == 2 * len(grid.SLEWS_NS)
+    for old, new in changed:
+        assert new == f"tran {step}n {old.split()[2]} 0 {step}n"
     assert copy.labels == deck.labels and copy.name == "walk.ref"
     assert ".option seed=1 reltol=0.01" in copy.text()
 

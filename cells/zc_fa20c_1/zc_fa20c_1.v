@@ -14,10 +14,10 @@ module zc_fa20c_1 (A, B, CIN_N, S, COUT_N);
 
 	specify
 		// typ_1p20V_25C tables at input transition 0.0966 ns and load 0.00346 pF
-		if (B == 1'b0 && CIN_N == 1'b0) (A => S) = (0.1965, 0.1531);
-		if (B == 1'b0 && CIN_N == 1'b1) (A => S) = (0.1965, 0.1531);
-		if (B == 1'b1 && CIN_N == 1'b0) (A => S) = (0.1965, 0.1531);
-		if (B == 1'b1 && CIN_N == 1'b1) (A => S) = (0.1965, 0.1531);
+		if (B == 1'b0 && CIN_N == 1'b0) (A => S) = (0.1964, 0.1531);
+		if (B == 1'b0 && CIN_N == 1'b1) (A => S) = (0.1964, 0.1531);
+		if (B == 1'b1 && CIN_N == 1'b0) (A => S) = (0.1964, 0.1531);
+		if (B == 1'b1 && CIN_N == 1'b1) (A => S) = (0.1964, 0.1531);
 		if (A == 1'b0 && CIN_N == 1'b0) (B => S) = (0.1983, 0.1683);
 		if (A == 1'b0 && CIN_N == 1'b1) (B => S) = (0.1983, 0.1683);
 		if (A == 1'b1 && CIN_N == 1'b0) (B => S) = (0.1983, 0.1683);
@@ -28,8 +28,8 @@ module zc_fa20c_1 (A, B, CIN_N, S, COUT_N);
 		if (A == 1'b1 && B == 1'b1) (CIN_N => S) = (0.1105, 0.0959);
 		if (B == 1'b0 && CIN_N == 1'b0) (A => COUT_N) = (0.1000, 0.1054);
 		if (B == 1'b1 && CIN_N == 1'b1) (A => COUT_N) = (0.1000, 0.1054);
-		if (A == 1'b0 && CIN_N == 1'b0) (B => COUT_N) = (0.1207, 0.1176);
-		if (A == 1'b1 && CIN_N == 1'b1) (B => COUT_N) = (0.1207, 0.1176);
+		if (A == 1'b0 && CIN_N == 1'b0) (B => COUT_N) = (0.1211, 0.1179);
+		if (A == 1'b1 && CIN_N == 1'b1) (B => COUT_N) = (0.1211, 0.1179);
 		if (A == 1'b0 && B == 1'b1) (CIN_N => COUT_N) = (0.0418, 0.0453);
 		if (A == 1'b1 && B == 1'b0) (CIN_N => COUT_N) = (0.0418, 0.0453);
 	endspecify

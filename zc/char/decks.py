@@ -24,7 +24,6 @@ RELTOL = 1e-2
 SETTLE_SHARE = 0.02
 CHARGE_SLEW_NS = SLEWS_NS[0]
 CHARGE_LOAD_PF = LOADS_PF[0]
-SETUP_SLEW_NS = SLEWS_NS[0]
 TAIL_NS = 0.1
 SEED = 1
 
@@ -62,6 +61,9 @@ def instant(value):
 
 @dataclass
 class Deck:
+    # Transient decks run their analyses from a control block, one for each
+    # edge, so their measures follow each analysis there; other decks keep
+    # theirs in the netlist.
     name: str
     title: str
     lines: list = field(default_factory=list)
@@ -70,19 +72,30 @@ class Deck:
     kind: str = ""
     points: int = 0
     seconds: float = 0.0
+    control: list = None
+    vdd: float = None
+
+    def level(self, share):
+        # a threshold in volts, because a control-block measure reads no parameter
+        return number(share * self.vdd)
 
     def measure(self, analysis, label, body, meaning):
         label = label.lower()
         if label in self.labels:
             raise ValueError(f"{self.name}: label {label} written twice")
         self.labels[label] = meaning
-        self.lines.append(f".meas {analysis} {label} {body}")
+        if self.control is None:
+            self.lines.append(f".meas {analysis} {label} {body}")
+        else:
+            self.control.append(f"meas {analysis} {label} {body}")
 
     def text(self):
-        return "\n".join([f"* {self.title}", *self.lines, ".end", ""])
+        block = [] if self.control is None else ["", ".control", "set num_threads=1", *self.control, ".endc"]
+        return "\n".join([f"* {self.title}", *self.lines, *block, ".end", ""])
 
 
 def header(deck, corner, netlist):
+    deck.vdd = corner.vdd
     deck.lines += [
         "* =============================================================================",
         f"* {deck.name}.sp  written by zc/char",
@@ -92,7 +105,7 @@ def header(deck, corner, netlist):
         f".include {netlist}",
         f".temp {number(corner.temp)}",
         f".param vdd={number(corner.vdd)}",
-        f".option seed={SEED} reltol={RELTOL:g}",
+        f".option seed={SEED} reltol={RELTOL:g} noinit",
         "",
     ]
 
@@ -109,6 +122,10 @@ def instance(cell, ports, suffix="", supply="supply"):
 
 def level(value):
     return "{vdd}" if value else "0"
+
+
+def volts(value, vdd):
+    return number(vdd) if value else "0"
 
 
 def output_loads(cell, loads):
@@ -133,7 +150,9 @@ def controls(deck):
 
 @dataclass(frozen=True)
 class Step:
-    # every input level after the step, and the inputs that ramp in it
+    # One input edge, an analysis of its own: every input level before and
+    # after it, and the stimulus that it measures. The circuit starts at the
+    # operating point of the levels before.
     slew: float
     start: float
     end: float
@@ -154,83 +173,84 @@ class Step:
         return dict(self.after)
 
 
-def sequence(first, moves, load, window):
-    # first: the input vector at t = 0; moves: (vector, slew, stimulus, rising)
-    steps, time, current = [], START_NS + window.settle(load), tuple(sorted(first.items()))
-    for vector, slew, stimulus, rising in moves:
-        after = tuple(sorted(vector.items()))
-        end = time + full_ramp(slew) + window.settle(load)
-        steps.append(Step(slew, time, end, current, after, stimulus, rising))
-        time, current = end, after
-    return steps
+def edge(before, after, slew, load, window, stimulus=None, rising=False):
+    # before and after: every input's level; the window ends once the nodes settle
+    return Step(slew, START_NS, START_NS + full_ramp(slew) + window.settle(load), tuple(sorted(before.items())),
+                tuple(sorted(after.items())), stimulus, rising)
 
 
 def walk_steps(stimulus, load, slews, window):
     state = stimulus.state.assignment()
-    moves = []
+    steps = []
     for slew in slews:
         for rising in (True, False):
-            moves.append(({**state, stimulus.input: int(rising)}, slew, stimulus, rising))
-    return sequence({**state, stimulus.input: 0}, moves, load, window)
+            before = {**state, stimulus.input: int(not rising)}
+            after = {**state, stimulus.input: int(rising)}
+            steps.append(edge(before, after, slew, load, window, stimulus, rising))
+    return steps
 
 
 def screen_steps(stimuli, slew, load, window):
-    # each stimulus is entered by a setup step that is not measured
-    moves, first = [], None
-    for stimulus in stimuli:
-        start = {**stimulus.state.assignment(), stimulus.input: 0}
-        if first is None:
-            first = start
-        else:
-            moves.append((start, SETUP_SLEW_NS, None, False))
-        for rising in (True, False):
-            moves.append(({**start, stimulus.input: int(rising)}, slew, stimulus, rising))
-    return sequence(first, moves, load, window)
+    return [step for stimulus in stimuli for step in walk_steps(stimulus, load, [slew], window)]
 
 
-def marks(steps):
-    # A source held at 0 V whose breakpoints make the solver step finely where
-    # the nodes move: evenly across each input ramp, and geometrically from
-    # each step's start to its end. The solver's own error control does not
-    # tighten the step around the kit's OSDI devices, and a uniform step fine
-    # enough for the sharpest edges costs several times more.
+def mark_times(step):
+    # Breakpoints that make the solver step finely where the nodes move:
+    # evenly across the input ramp, and geometrically from the step's start to
+    # its end. The solver's own error control does not tighten the step
+    # around the kit's OSDI devices, and a uniform step fine enough for the
+    # sharpest edges costs several times more.
     times = set()
-    for step in steps:
-        ramp = full_ramp(step.slew)
-        for k in range(1, MARKS_PER_RAMP + 1):
-            times.add(round(step.start + ramp * k / MARKS_PER_RAMP, 6))
+    ramp = full_ramp(step.slew)
+    for k in range(1, MARKS_PER_RAMP + 1):
+        times.add(round(step.start + ramp * k / MARKS_PER_RAMP, 6))
 
-        # Early in a slow ramp the nodes move no faster than the input, so the
-        # geometric marks there are left out and the even ones set the step.
-        # The first is kept, because the edge's supply charge needs its short
-        # steps. A ramp whose even marks lie closer than the first geometric
-        # one is fast enough to keep all of them.
-        quiet = QUIET_SHARE * ramp if ramp / MARKS_PER_RAMP > FIRST_MARK_NS else 0.0
-        offset = FIRST_MARK_NS
-        while step.start + offset < step.end:
-            if offset == FIRST_MARK_NS or offset >= quiet:
-                times.add(round(step.start + offset, 6))
-            offset *= MARK_RATIO
+    # Early in a slow ramp the nodes move no faster than the input, so the
+    # geometric marks there are left out and the even ones set the step.
+    # The first is kept, because the edge's supply charge needs its short
+    # steps. A ramp whose even marks lie closer than the first geometric one
+    # is fast enough to keep all of them.
+    quiet = QUIET_SHARE * ramp if ramp / MARKS_PER_RAMP > FIRST_MARK_NS else 0.0
+    offset = FIRST_MARK_NS
+    while step.start + offset < step.end:
+        if offset == FIRST_MARK_NS or offset >= quiet:
+            times.add(round(step.start + offset, 6))
+        offset *= MARK_RATIO
 
     # Marks that print alike are written once, because ngspice warns of a
     # PWL time that does not increase.
-    written = dict.fromkeys(instant(time) for time in sorted(times))
-    body = "\n".join(f"+ {time}n 0" for time in written)
-    return f"vmark mark 0 pwl(\n+ 0 0\n{body})"
+    return list(dict.fromkeys(instant(time) for time in sorted(times)))
 
 
-def sources(inputs, first, steps):
-    lines = []
-    for pin in inputs:
-        points = [f"0 {level(first[pin])}"]
-        for step in steps:
-            before, after = dict(step.before)[pin], dict(step.after)[pin]
-            if before != after:
-                points.append(f"{instant(step.start)}n {level(before)}")
-                points.append(f"{instant(step.ramp_end)}n {level(after)}")
-        body = "\n".join(f"+ {point}" for point in points)
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(\n{body})")
-    return lines
+def pwl(source, points):
+    # points: (time in ns as written, value); the times must strictly increase,
+    # because ngspice only warns of one that does not and then runs a wrong wave
+    times = [float(time) for time, _ in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError(f"{source}: PWL times {times} do not strictly increase")
+    return f"alter @{source}[pwl] = [ " + " ".join(f"{time}n {value}" for time, value in points) + " ]"
+
+
+def input_points(pin, step, vdd):
+    before, after = dict(step.before)[pin], dict(step.after)[pin]
+    if before == after:
+        return [("0", volts(before, vdd))]
+    return [("0", volts(before, vdd)), (instant(step.start), volts(before, vdd)),
+            (instant(step.ramp_end), volts(after, vdd))]
+
+
+def analysis(deck, cell, step, load, vdd):
+    # every input and the marks set for this edge, then one transient from
+    # the operating point of the levels before it
+    for pin in cell.inputs:
+        deck.control.append(pwl(f"v{pin.lower()}", input_points(pin, step, vdd)))
+    deck.control.append(pwl("vmark", [("0", "0")] + [(time, "0") for time in mark_times(step)]))
+    deck.control.append(f"tran {STEP_NS}n {number(step.end + TAIL_NS)}n 0 {number(max_step(load))}n")
+
+
+def release(deck):
+    # each analysis leaves a plot, which is no longer needed once measured
+    deck.control.append("destroy all")
 
 
 def probe(cell, node):
@@ -241,9 +261,10 @@ def watched(cell):
     return [(output, cell.function(output)) for output in cell.outputs] + list(cell.nodes)
 
 
-def rest_measures(deck, cell, first, steps, tag):
-    # every output and listed node at the end of every window, and before the first step
-    windows = [(0, steps[0].start, first)] + [(k, step.end, step.vector()) for k, step in enumerate(steps, 1)]
+def rest_measures(deck, cell, step, tag, number_):
+    # every output and listed node at the operating point the edge starts
+    # from and at the end of its window
+    windows = [(f"{number_}b", step.start, dict(step.before)), (f"{number_}e", step.end, step.vector())]
     for window, time, vector in windows:
         for node, function in watched(cell):
             expected = evaluate(function, vector)
@@ -264,12 +285,12 @@ def edge_measures(deck, step, index, power=None):
         low, high = (SLEW_LOW, SLEW_HIGH) if out_rising else (SLEW_HIGH, SLEW_LOW)
         point = (stimulus.input, stimulus.state.label, output, step.mark, *index)
         deck.measure("tran", f"zcd_{tag}_{output}_{step.mark}_s{index[0]}_l{loads}",
-                     f"trig v({stimulus.input.lower()}) val='{DELAY_SHARE}*vdd' {span} {direction}=1 "
-                     f"targ v({output.lower()}) val='{DELAY_SHARE}*vdd' {span} {out_direction}=1",
+                     f"trig v({stimulus.input.lower()}) val={deck.level(DELAY_SHARE)} {span} {direction}=1 "
+                     f"targ v({output.lower()}) val={deck.level(DELAY_SHARE)} {span} {out_direction}=1",
                      ("delay", *point))
         deck.measure("tran", f"zct_{tag}_{output}_{step.mark}_s{index[0]}_l{loads}",
-                     f"trig v({output.lower()}) val='{low}*vdd' {span} {out_direction}=1 "
-                     f"targ v({output.lower()}) val='{high}*vdd' {span} {out_direction}=1",
+                     f"trig v({output.lower()}) val={deck.level(low)} {span} {out_direction}=1 "
+                     f"targ v({output.lower()}) val={deck.level(high)} {span} {out_direction}=1",
                      ("transition", *point))
     if power is not None:
         point = (stimulus.input, stimulus.state.label, step.mark, *index)
@@ -292,20 +313,21 @@ def settle_measures(deck, cell, step, index):
         share = 1 - SETTLE_SHARE if new else SETTLE_SHARE
         direction = "rise" if new else "fall"
         deck.measure("tran", f"zcs_{tag}_{step.mark}_s{index[0]}_l{load_label(index[1])}_{node.lower()}",
-                     f"when v({probe(cell, node)})='{share}*vdd' {direction}=last "
+                     f"when v({probe(cell, node)})={deck.level(share)} {direction}=last "
                      f"from={instant(step.start)}n to={instant(step.end)}n",
                      ("settle", node, *index, step.ramp_end))
 
 
-def transient(deck, cell, ports, steps, first, loads):
+def transient(deck, cell, ports, loads):
+    # the netlist; each analysis sets the sources' waves in the control block
+    deck.control = []
     supply(deck, cell)
-    deck.lines.extend(sources(cell.inputs, first, steps))
-    deck.lines.append(marks(steps))
+    for pin in cell.inputs:
+        deck.lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1n 0)")
+    deck.lines.append("vmark mark 0 pwl(0 0 1n 0)")
     deck.lines.append(instance(cell, ports))
     for output, load in loads.items():
         deck.lines.append(f"cload_{output.lower()} {output.lower()} 0 {number(load)}p")
-    heaviest = max(loads.values())
-    deck.lines.append(f".tran {STEP_NS}n {number(steps[-1].end + TAIL_NS)}n 0 {number(max_step(heaviest))}n")
     deck.lines.append("")
 
 
@@ -316,37 +338,38 @@ def walk_deck(name, cell, ports, corner, netlist, stimulus, loads, slews, slew_k
     # order of the cell's outputs
     loads = output_loads(cell, loads)
     load_keys = load_keys if isinstance(load_keys, tuple) else (load_keys,) * len(cell.outputs)
-    steps = walk_steps(stimulus, max(loads.values()), slews, window)
+    heaviest = max(loads.values())
+    steps = walk_steps(stimulus, heaviest, slews, window)
     keys = dict(zip(slews, slew_keys))
-    first = {**stimulus.state.assignment(), stimulus.input: 0}
-    deck = Deck(name, f"{cell.name} edge walk of {stimulus.input} under {stimulus.state.label} at {corner.name}",
+    deck = Deck(name, f"{cell.name} edges of {stimulus.input} under {stimulus.state.label} at {corner.name}",
                 kind="walk")
     header(deck, corner, netlist)
-    transient(deck, cell, ports, steps, first, loads)
+    transient(deck, cell, ports, loads)
     deck.points = len(slews)
-    for step in steps:
+    for number_, step in enumerate(steps, 1):
+        analysis(deck, cell, step, heaviest, corner.vdd)
         edge_measures(deck, step, (keys[step.slew], load_keys), cell.power)
-    rest_measures(deck, cell, first, steps, stimulus.label)
-    controls(deck)
+        rest_measures(deck, cell, step, stimulus.label, number_)
+        release(deck)
     return deck
 
 
 def screen_deck(name, cell, ports, corner, netlist, stimuli, slew, loads, slew_key, load_keys, window=GENEROUS):
     loads = output_loads(cell, loads)
     load_keys = load_keys if isinstance(load_keys, tuple) else (load_keys,) * len(cell.outputs)
-    steps = screen_steps(stimuli, slew, max(loads.values()), window)
-    first = {**stimuli[0].state.assignment(), stimuli[0].input: 0}
+    heaviest = max(loads.values())
+    steps = screen_steps(stimuli, slew, heaviest, window)
     shown = ", ".join(f"{output} {number(load)} pF" for output, load in loads.items())
-    deck = Deck(name, f"{cell.name} screening walk of every stimulus at {number(slew)} ns, {shown}, "
+    deck = Deck(name, f"{cell.name} screening edges of every stimulus at {number(slew)} ns, {shown}, "
                       f"{corner.name}", kind="screen")
     header(deck, corner, netlist)
-    transient(deck, cell, ports, steps, first, loads)
-    for step in steps:
-        if step.stimulus is not None:
-            edge_measures(deck, step, (slew_key, load_keys))
-            settle_measures(deck, cell, step, (slew_key, load_keys))
-    rest_measures(deck, cell, first, steps, "screen")
-    controls(deck)
+    transient(deck, cell, ports, loads)
+    for number_, step in enumerate(steps, 1):
+        analysis(deck, cell, step, heaviest, corner.vdd)
+        edge_measures(deck, step, (slew_key, load_keys))
+        settle_measures(deck, cell, step, (slew_key, load_keys))
+        rest_measures(deck, cell, step, "screen", number_)
+        release(deck)
     return deck
 
 
@@ -361,27 +384,27 @@ def charge_deck(name, cell, ports, corner, netlist, pin, state, load=CHARGE_LOAD
     charge_kind, rest_kind = ("pass_charge", "pass_rest") if loaded else ("pin_charge", "pin_rest")
     charge_label, rest_label, tag = ("zcu", "zcw", f"u_{pin}_{state.label}") if loaded else \
         ("zcp", "zcr", f"{pin}_{state.label}")
-    first = {**state.assignment(), pin: 0}
-    moves = [({**first, pin: int(rising)}, CHARGE_SLEW_NS, None, rising) for rising in (True, False)]
-    steps = sequence(first, moves, load, window)
+    assigned = state.assignment()
+    steps = [edge({**assigned, pin: int(not rising)}, {**assigned, pin: int(rising)}, CHARGE_SLEW_NS, load, window,
+                  rising=rising) for rising in (True, False)]
     deck = Deck(name, f"{cell.name} charge of {pin} under {state.label} at {number(load)} pF, {corner.name}",
                 kind="charge")
     header(deck, corner, netlist)
-    transient(deck, cell, ports, steps, first, output_loads(cell, load))
-    for step in steps:
+    transient(deck, cell, ports, output_loads(cell, load))
+    for number_, step in enumerate(steps, 1):
+        analysis(deck, cell, step, load, corner.vdd)
         span = f"from={instant(step.start)}n to={instant(step.end)}n"
         deck.measure("tran", f"{charge_label}_{pin}_{state.label}_{step.mark}", f"integ i(v{pin.lower()}) {span}",
                      (charge_kind, pin, state.label, step.mark))
         deck.measure("tran", f"{rest_label}_{pin}_{state.label}_{step.mark}",
                      f"find i(v{pin.lower()}) at={instant(step.end)}n",
                      (rest_kind, pin, state.label, step.mark, step.end - step.start))
-    rest_measures(deck, cell, first, steps, tag.lower())
-    controls(deck)
+        rest_measures(deck, cell, step, tag.lower(), number_)
+        release(deck)
     return deck
 
 
 # -- Leakage -------------------------------------------------------------------
-
 def leakage_deck(name, cell, ports, corner, netlist, vectors):
     # One copy a state, each on its own supply, solved in one operating point.
     deck = Deck(name, f"{cell.name} leakage of every input state at {corner.name}", kind="leakage")

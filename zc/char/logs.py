@@ -14,6 +14,7 @@ FAULTS = (
     re.compile(r"could not find", re.IGNORECASE),
     re.compile(r"can't parse", re.IGNORECASE),
     re.compile(r"\babort", re.IGNORECASE),
+    re.compile(r"non-increasing", re.IGNORECASE),
 )
 CHARACTERISER_LABEL = r"zc[a-z]_[a-z0-9_]+"
 

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from zc import truth
 from zc.char.corners import CornerError, pick_corners, read_corners
-from zc.char.decks import Deck
+from zc.char.decks import Deck, pwl
 from zc.char.grid import DELAY_SHARE, SLEWS_NS, full_ramp
 from zc.char.logs import LogError, parse_log
 from zc.char.runs import Pool, RunError
@@ -34,6 +34,7 @@ LOAD_FF       = 4.35
 START_NS      = 1.0
 STEP_NS       = 0.001
 MAX_STEP_NS   = 0.02
+TAIL_NS       = 0.01
 MARKS_ON_RAMP = 40
 MARK_RATIO    = 1.15
 REST_SHARE    = 0.02
@@ -165,9 +166,15 @@ class Walk:
     def pairs(self):
         return list(zip(self.walk, self.walk[1:]))
 
-    def edge_start(self, step):
-        # also the end of the window before this edge
-        return START_NS + step * self.window_ns
+    @property
+    def edge_start(self):
+        # every pair is an analysis of its own, from the earlier vector's
+        # operating point
+        return START_NS
+
+    @property
+    def end(self):
+        return START_NS + self.window_ns
 
 
 def number(value):
@@ -185,53 +192,44 @@ def netlist_ports(path, name):
     raise MatrixError(f"{path} holds no subcircuit {name}")
 
 
-def source(pin, cell, plan):
+def wave(cell, plan, pin, before, after):
     position = cell.inputs.index(pin)
-    first = vector_bits(cell, plan.walk[0])[position]
-    points = [f"0 {level(first)}"]
-    for step, (before, after) in enumerate(plan.pairs):
-        old = vector_bits(cell, before)[position]
-        new = vector_bits(cell, after)[position]
-        if old != new:
-            start = plan.edge_start(step)
-            points.append(f"{number(start)}n {level(old)}")
-            points.append(f"{number(start + plan.ramp_ns)}n {level(new)}")
-    body = "\n".join(f"+ {point}" for point in points)
-    return f"v{pin.lower()} {pin.lower()} 0 pwl(\n{body})"
+    old = vector_bits(cell, before)[position]
+    new = vector_bits(cell, after)[position]
+    vdd = number(plan.corner.vdd)
+    if old == new:
+        return [("0", vdd if old else "0")]
+    return [("0", vdd if old else "0"), (number(plan.edge_start), vdd if old else "0"),
+            (number(plan.edge_start + plan.ramp_ns), vdd if new else "0")]
 
 
-def level(value):
-    return "{vdd}" if value else "0"
-
-
-def marks(plan):
-    # A 0 V source whose breakpoints force fine steps across every ramp and
-    # geometrically widening ones after it. The kit's OSDI devices do not
-    # tighten ngspice's own step control around an edge.
-    times = []
-    for step in range(len(plan.pairs)):
-        start = plan.edge_start(step)
-        piece = plan.ramp_ns / MARKS_ON_RAMP
-        times += [start + k * piece for k in range(1, MARKS_ON_RAMP + 1)]
-        offset = piece
-        while plan.ramp_ns + offset < plan.window_ns:
-            times.append(start + plan.ramp_ns + offset)
-            offset *= MARK_RATIO
-    body = "\n".join(f"+ {number(time)}n 0" for time in times)
-    return f"vmark mark 0 pwl(\n+ 0 0\n{body})"
+def mark_times(plan):
+    # Breakpoints that force fine steps across the ramp and geometrically
+    # widening ones after it. The kit's OSDI devices do not tighten ngspice's
+    # own step control around an edge.
+    start = plan.edge_start
+    piece = plan.ramp_ns / MARKS_ON_RAMP
+    times = [start + k * piece for k in range(1, MARKS_ON_RAMP + 1)]
+    offset = piece
+    while plan.ramp_ns + offset < plan.window_ns:
+        times.append(start + plan.ramp_ns + offset)
+        offset *= MARK_RATIO
+    return list(dict.fromkeys(number(time) for time in times))
 
 
 def walk_deck(plan):
+    # One analysis a pair, started from the operating point of the earlier
+    # vector; the pairs follow the walk's order.
     cell, corner = plan.cell, plan.corner
     deck = Deck(f"{cell.name}_matrices_{corner.name}",
-                f"{cell.name} delay matrices, walk over {len(plan.pairs)} vector pairs at {corner.name}")
+                f"{cell.name} delay matrices, {len(plan.pairs)} vector pairs at {corner.name}", control=[],
+                vdd=corner.vdd)
     nodes = {cell.power: "supply", cell.ground: "0"}
     nodes.update({pin: pin.lower() for pin in cell.inputs + cell.outputs})
     unknown = [port for port in plan.ports if port not in nodes]
     if unknown or len(set(plan.ports)) != len(nodes):
         raise MatrixError(f"{plan.netlist}: ports {' '.join(plan.ports)} do not match "
                           f"{' '.join(nodes)}")
-    end = plan.edge_start(len(plan.pairs))
 
     deck.lines += [
         "* =============================================================================",
@@ -242,41 +240,43 @@ def walk_deck(plan):
         f".include {Path(plan.netlist).resolve()}",
         f".temp {number(corner.temp)}",
         f".param vdd={number(corner.vdd)}",
+        ".option noinit",
         "",
         "vsupply supply 0 {vdd}",
-        *(source(pin, cell, plan) for pin in cell.inputs),
-        marks(plan),
+        *(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1n 0)" for pin in cell.inputs),
+        "vmark mark 0 pwl(0 0 1n 0)",
         f"xcell {' '.join(nodes[port] for port in plan.ports)} {cell.name}",
         *(f"cload_{output.lower()} {output.lower()} 0 {number(plan.load_ff)}f" for output in cell.outputs),
-        f".tran {number(STEP_NS)}n {number(end)}n 0 {number(MAX_STEP_NS)}n",
         "",
     ]
 
-    # delay of every pair that switches an output
+    start = number(plan.edge_start)
     for step, (before, after) in enumerate(plan.pairs):
+        for pin in cell.inputs:
+            deck.control.append(pwl(f"v{pin.lower()}", wave(cell, plan, pin, before, after)))
+        deck.control.append(pwl("vmark", [("0", "0")] + [(time, "0") for time in mark_times(plan)]))
+        deck.control.append(f"tran {number(STEP_NS)}n {number(plan.end + TAIL_NS)}n 0 {number(MAX_STEP_NS)}n")
+
+        # delay of every output that the pair switches
         moving = switching_inputs(cell, before, after)
         trigger = moving[0].lower()
         trigger_edge = "rise" if vector_bits(cell, after)[cell.inputs.index(moving[0])] else "fall"
-        start = number(plan.edge_start(step))
         for output in cell.outputs:
             old, new = plan.levels[output][before], plan.levels[output][after]
             if old == new:
                 continue
             edge = "rise" if new else "fall"
             deck.measure("tran", f"zcmd_{output.lower()}_{before}_{after}",
-                         f"trig v({trigger}) val='{DELAY_SHARE}*vdd' td={start}n {trigger_edge}=1 "
-                         f"targ v({output.lower()}) val='{DELAY_SHARE}*vdd' td={start}n {edge}=1",
+                         f"trig v({trigger}) val={deck.level(DELAY_SHARE)} td={start}n {trigger_edge}=1 "
+                         f"targ v({output.lower()}) val={deck.level(DELAY_SHARE)} td={start}n {edge}=1",
                          ("delay", output, before, after, step))
 
-    # every output at rest before each edge and at the end of the walk
-    for step in range(len(plan.pairs) + 1):
-        vector = plan.walk[step]
+        # every output at rest at the operating point and at the window's end
         for output in cell.outputs:
-            deck.measure("tran", f"zcmv_{output.lower()}_w{step}",
-                         f"find v({output.lower()}) at={number(plan.edge_start(step))}n",
-                         ("rest", output, vector, step))
-
-    deck.lines += ["", ".control", "set num_threads=1", ".endc"]
+            for mark, vector, time in (("b", before, plan.edge_start), ("e", after, plan.end)):
+                deck.measure("tran", f"zcmv_{output.lower()}_{before}_{after}_{mark}",
+                             f"find v({output.lower()}) at={number(time)}n", ("rest", output, vector, step))
+        deck.control.append("destroy all")
     return deck
 
 
@@ -295,7 +295,8 @@ def assemble(plan, deck, values, where):
             _, output, vector, step = meaning
             rail = vdd * plan.levels[output][vector]
             if abs(value - rail) > REST_SHARE * vdd:
-                raise MatrixError(f"{where}: {output} is at {value:.4g} V at {number(plan.edge_start(step))} ns "
+                before, after = plan.pairs[step]
+                raise MatrixError(f"{where}: {output} is at {value:.4g} V in the analysis of pair {before}-{after} "
                                   f"(vector {vector}), more than {REST_SHARE:.0%} of the supply from {rail:g} V")
         else:
             _, output, before, after, step = meaning

@@ -35,8 +35,8 @@ Input capacitance is charge over swing, and an output driven only through pass d
 
 | pin | direction | C typ (fF) | C slow (fF) | max C (fF) |
 |---|---|---|---|---|
-| A | input | 18.02 | 17.73 |  |
-| B | input | 16.39 | 15.99 |  |
+| A | input | 18.10 | 17.81 |  |
+| B | input | 16.44 | 16.03 |  |
 | CIN_N | input | 7.17 | 7.20 |  |
 | S | output |  |  | 5 |
 | COUT_N | output |  |  | 10 |
@@ -45,7 +45,7 @@ An output follows each input below through a pass device, so the input's driver 
 
 | pin | output load (fF) | Liberty C typ (fF) | driver sees typ (fF) | driver sees slow (fF) | worst state and edge |
 |---|---|---|---|---|---|
-| A | 5.0 | 18.02 | 24.93 | 24.63 | b0cin_n1 f |
+| A | 5.0 | 18.10 | 24.95 | 24.64 | b0cin_n1 f |
 | CIN_N | 5.0 | 7.17 | 20.91 | 20.93 | a1b0 r |
 
 ## 4 Delay and energy
@@ -54,18 +54,18 @@ Each arc is quoted at an input transition of 0.0966 ns and a load of 3.46 fF, th
 
 | arc | output | delay typ (ps) | delay slow (ps) | transition typ (ps) | transition slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|---|---|
-| A to S | rise | 196.5 | 296.8 | 138.9 | 177.2 | 0.93 | 0.76 |
-| A to S | fall | 153.1 | 235.8 | 126.0 | 162.5 | 4.92 | 4.14 |
-| B to S | rise | 198.3 | 302.1 | 111.0 | 172.7 | 5.20 | 4.15 |
-| B to S | fall | 168.3 | 266.3 | 77.0 | 128.9 | 5.55 | 4.59 |
-| CIN_N to S | rise | 110.5 | 160.1 | 114.4 | 166.1 | 0.43 | 0.29 |
+| A to S | rise | 196.4 | 296.8 | 138.9 | 177.2 | 1.01 | 0.82 |
+| A to S | fall | 153.1 | 235.7 | 126.0 | 162.5 | 5.03 | 4.22 |
+| B to S | rise | 198.3 | 302.1 | 111.0 | 172.7 | 5.18 | 4.13 |
+| B to S | fall | 168.3 | 266.3 | 77.0 | 128.9 | 5.50 | 4.56 |
+| CIN_N to S | rise | 110.5 | 160.1 | 114.4 | 166.0 | 0.42 | 0.28 |
 | CIN_N to S | fall | 95.9 | 139.8 | 105.9 | 123.5 | 0.48 | 0.49 |
-| A to COUT_N | rise | 100.0 | 139.6 | 42.9 | 64.9 | 9.03 | 7.19 |
-| A to COUT_N | fall | 105.4 | 148.6 | 38.9 | 61.2 | -2.14 | -1.49 |
-| B to COUT_N | rise | 120.7 | 170.0 | 46.5 | 73.0 | 9.71 | 7.69 |
-| B to COUT_N | fall | 117.6 | 164.5 | 43.5 | 66.8 | -0.37 | -0.13 |
-| CIN_N to COUT_N | rise | 41.8 | 58.8 | 120.4 | 135.7 | -1.45 | -1.33 |
-| CIN_N to COUT_N | fall | 45.3 | 62.2 | 107.7 | 119.3 | 1.46 | 1.33 |
+| A to COUT_N | rise | 100.0 | 139.6 | 42.9 | 64.9 | 9.20 | 7.32 |
+| A to COUT_N | fall | 105.4 | 148.5 | 38.9 | 61.2 | -2.14 | -1.49 |
+| B to COUT_N | rise | 121.1 | 170.9 | 46.3 | 72.5 | 9.68 | 7.66 |
+| B to COUT_N | fall | 117.9 | 165.3 | 43.2 | 66.2 | -0.43 | -0.16 |
+| CIN_N to COUT_N | rise | 41.8 | 58.8 | 122.7 | 139.2 | -1.48 | -1.35 |
+| CIN_N to COUT_N | fall | 45.3 | 62.2 | 109.5 | 122.3 | 1.46 | 1.33 |
 
 ## 5 Leakage
 
