@@ -579,3 +579,9 @@ with the test that now covers them.
      - high
      - Every edge from its side state's operating point.
      - tests/test_single_edges.py.
+   * - U3
+     - Every datasheet gave input capacitance as charge over swing, silent that it is the mean
+       of the extreme side states. CIN_N of zc_fa20c_1 draws 13.04 fF at worst, against 7.17 fF.
+     - medium
+     - Section 3 says what the figure is and gives each pin's worst state beside it.
+     - tests/test_datasheet.py.

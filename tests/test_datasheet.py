@@ -124,3 +124,15 @@ def test_garbled_function_fails():
     data = {"inputs": [{"name": "A"}], "outputs": [{"name": "Y", "function": "!(A^^)"}]}
     with pytest.raises(ds.DatasheetError):
         ds.function_rows(data)
+
+
+# -- Worst side state ----------------------------------------------------------
+
+@pytest.mark.parametrize("states", [{"a0 r": 0.0072, "a1 f": 0.0225}, {"a1 f": 0.0225, "a0 r": 0.0072}])
+def test_worst_state_capacitance_is_the_largest_in_either_order(states):
+    assert ds.worst_state({"name": "B", "states": states}) == 0.0225
+
+
+def test_pin_without_capacitance_by_state_fails():
+    with pytest.raises(ds.DatasheetError, match="by side state"):
+        ds.worst_state({"name": "B", "states": {}})

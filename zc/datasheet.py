@@ -12,6 +12,7 @@ from pathlib import Path
 
 from zc import template as tp
 from zc.char.cells import CellError, evaluate
+from zc.char.decks import CHARGE_LOAD_PF
 from zc.char.specify import SpecifyError, point_of
 
 # -- Where figures come from ---------------------------------------------------
@@ -149,6 +150,14 @@ def function_rows(data):
     return inputs + outputs, rows
 
 
+def worst_state(pin):
+    # the largest charge over swing of any side state and edge, in pF
+    states = pin.get("states")
+    if not states:
+        raise DatasheetError(f"{pin['name']} has no capacitance by side state")
+    return max(states.values())
+
+
 def pass_inputs(chars):
     # A pin that an output follows through a pass device hands that output's
     # load to its own driver, which no Liberty capacitance can say.
@@ -201,18 +210,22 @@ def page(cell, chars, levels, cdl):
     out += [table(["item", "value"], rows), ""]
 
     out += ["## 3 Pins", "",
-            "Input capacitance is charge over swing, and an output driven only through pass "
-            "devices carries the max_capacitance of Liberty.", ""]
+            f"Input capacitance is charge over swing with {CHARGE_LOAD_PF * 1e3:.0f} fF on every output, "
+            "the geometric mean of the smallest and largest side state, so a pin draws more in its "
+            "worst state, which is given beside it. An output driven only through pass devices "
+            "carries the max_capacitance of Liberty.", ""]
     rows = []
     for pin in typ["inputs"]:
         slow = next(p for p in chars[CORNERS[1]]["inputs"] if p["name"] == pin["name"])
         rows.append([pin["name"], "input", f"{pin['capacitance_pf'] * 1e3:.2f}",
-                     f"{slow['capacitance_pf'] * 1e3:.2f}", ""])
+                     f"{slow['capacitance_pf'] * 1e3:.2f}", f"{worst_state(pin) * 1e3:.2f}",
+                     f"{worst_state(slow) * 1e3:.2f}", ""])
     for output in typ["outputs"]:
         limit = output.get("max_capacitance_pf")
-        rows.append([output["name"], "output", "", "",
+        rows.append([output["name"], "output", "", "", "", "",
                      f"{limit * 1e3:.0f}" if limit is not None else ""])
-    out += [table(["pin", "direction", "C typ (fF)", "C slow (fF)", "max C (fF)"], rows), ""]
+    out += [table(["pin", "direction", "C typ (fF)", "C slow (fF)", "worst state C typ (fF)",
+                   "worst state C slow (fF)", "max C (fF)"], rows), ""]
     out += pass_inputs(chars)
 
     try:

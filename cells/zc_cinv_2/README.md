@@ -25,13 +25,13 @@ The cell abuts sg13g2_stdcell on CoreSite rows.
 
 ## 3 Pins
 
-Input capacitance is charge over swing, and an output driven only through pass devices carries the max_capacitance of Liberty.
+Input capacitance is charge over swing with 1 fF on every output, the geometric mean of the smallest and largest side state, so a pin draws more in its worst state, which is given beside it. An output driven only through pass devices carries the max_capacitance of Liberty.
 
-| pin | direction | C typ (fF) | C slow (fF) | max C (fF) |
-|---|---|---|---|---|
-| CIN_N | input | 9.16 | 8.80 |  |
-| COUT | output |  |  | 600 |
-| COUT_N | output |  |  | 600 |
+| pin | direction | C typ (fF) | C slow (fF) | worst state C typ (fF) | worst state C slow (fF) | max C (fF) |
+|---|---|---|---|---|---|---|
+| CIN_N | input | 9.16 | 8.80 | 9.16 | 8.80 |  |
+| COUT | output |  |  |  |  | 600 |
+| COUT_N | output |  |  |  |  | 600 |
 
 ## 4 Delay and energy
 

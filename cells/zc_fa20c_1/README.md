@@ -31,15 +31,15 @@ The cell abuts sg13g2_stdcell on CoreSite rows.
 
 ## 3 Pins
 
-Input capacitance is charge over swing, and an output driven only through pass devices carries the max_capacitance of Liberty.
+Input capacitance is charge over swing with 1 fF on every output, the geometric mean of the smallest and largest side state, so a pin draws more in its worst state, which is given beside it. An output driven only through pass devices carries the max_capacitance of Liberty.
 
-| pin | direction | C typ (fF) | C slow (fF) | max C (fF) |
-|---|---|---|---|---|
-| A | input | 18.10 | 17.81 |  |
-| B | input | 16.44 | 16.03 |  |
-| CIN_N | input | 7.17 | 7.20 |  |
-| S | output |  |  | 5 |
-| COUT_N | output |  |  | 10 |
+| pin | direction | C typ (fF) | C slow (fF) | worst state C typ (fF) | worst state C slow (fF) | max C (fF) |
+|---|---|---|---|---|---|---|
+| A | input | 18.10 | 17.81 | 21.20 | 20.83 |  |
+| B | input | 16.44 | 16.03 | 22.72 | 22.32 |  |
+| CIN_N | input | 7.17 | 7.20 | 13.04 | 13.14 |  |
+| S | output |  |  |  |  | 5 |
+| COUT_N | output |  |  |  |  | 10 |
 
 An output follows each input below through a pass device, so the input's driver also charges that output's load. With 5.0 fF on every output, the driver carries the charge below, given as charge over swing on the worst edge and side state.
 

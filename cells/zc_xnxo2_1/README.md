@@ -27,14 +27,14 @@ The cell abuts sg13g2_stdcell on CoreSite rows.
 
 ## 3 Pins
 
-Input capacitance is charge over swing, and an output driven only through pass devices carries the max_capacitance of Liberty.
+Input capacitance is charge over swing with 1 fF on every output, the geometric mean of the smallest and largest side state, so a pin draws more in its worst state, which is given beside it. An output driven only through pass devices carries the max_capacitance of Liberty.
 
-| pin | direction | C typ (fF) | C slow (fF) | max C (fF) |
-|---|---|---|---|---|
-| A | input | 7.30 | 7.34 |  |
-| B | input | 9.23 | 9.05 |  |
-| X | output |  |  | 176 |
-| XN | output |  |  | 142 |
+| pin | direction | C typ (fF) | C slow (fF) | worst state C typ (fF) | worst state C slow (fF) | max C (fF) |
+|---|---|---|---|---|---|---|
+| A | input | 7.30 | 7.34 | 7.41 | 7.46 |  |
+| B | input | 9.23 | 9.05 | 10.89 | 10.79 |  |
+| X | output |  |  |  |  | 176 |
+| XN | output |  |  |  |  | 142 |
 
 An output follows each input below through a pass device, so the input's driver also charges that output's load. With 23.4 fF on every output, the driver carries the charge below, given as charge over swing on the worst edge and side state.
 
