@@ -16,6 +16,7 @@ from zc.char.cells import CellError, find_cell, read_subckt, side_states
 from zc.char.characterise import NETLIST
 from zc.char.corners import CornerError, pick_corners, read_corners
 from zc.char.decks import Deck
+from zc.char import grid
 from zc.char.grid import DELAY_SHARE, SLEW_HIGH, SLEW_LOW, full_ramp
 from zc.char.runs import Pool, RunError
 from zc.char.tables import input_edge
@@ -107,14 +108,10 @@ def read_cases(path=CASES):
 # -- Liberty -------------------------------------------------------------------
 
 def bilinear(index_1, index_2, values, x, y):
-    if not (index_1[0] <= x <= index_1[-1] and index_2[0] <= y <= index_2[-1]):
-        raise BenchError(f"point ({x}, {y}) lies outside the table")
-    i = next(k for k in range(len(index_1) - 1) if index_1[k] <= x <= index_1[k + 1])
-    j = next(k for k in range(len(index_2) - 1) if index_2[k] <= y <= index_2[k + 1])
-    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
-    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
-    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
-            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+    try:
+        return grid.bilinear(index_1, index_2, values, x, y)
+    except grid.GridError as error:
+        raise BenchError(str(error)) from None
 
 
 def liberty_table(path, case):

@@ -67,3 +67,16 @@ def test_merged_index_refuses_a_non_positive_value():
 def test_table_of_wrong_length_fails():
     with pytest.raises(grid.GridError):
         grid.bends_along(SLEWS, [1.0, 2.0])
+
+
+# -- Reading between points ------------------------------------------------------
+
+def test_bilinear_at_a_point_and_between_points():
+    values = [[1.0, 2.0], [3.0, 4.0]]
+    assert grid.bilinear([0.1, 0.2], [1.0, 2.0], values, 0.1, 2.0) == pytest.approx(2.0)
+    assert grid.bilinear([0.1, 0.2], [1.0, 2.0], values, 0.15, 1.5) == pytest.approx(2.5)
+
+
+def test_bilinear_outside_the_table_fails():
+    with pytest.raises(grid.GridError, match="outside"):
+        grid.bilinear([0.1, 0.2], [1.0, 2.0], [[1.0, 2.0], [3.0, 4.0]], 0.1, 2.5)

@@ -12,6 +12,8 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+from zc.char import grid
+
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "extracted" / "zc_xnxo2_1.spice"
 LIBRARY = ROOT / "build" / "lib" / "zc_typ_1p20V_25C.lib"
@@ -34,15 +36,6 @@ def ramp(level_before, slew):
     full = slew / 0.6
     after = VDD - level_before
     return f"pwl(0 {level_before} {T0:.6e} {level_before} {T0 + full:.6e} {after})"
-
-
-def bilinear(index_1, index_2, values, x, y):
-    i = next(k for k in range(len(index_1) - 1) if index_1[k] <= x <= index_1[k + 1])
-    j = next(k for k in range(len(index_2) - 1) if index_2[k] <= y <= index_2[k + 1])
-    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
-    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
-    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
-            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
 
 def deck(title, sources, load, measures, window=WINDOW):
@@ -143,7 +136,7 @@ def test_a_to_xn_fall_transition_between_points(tmp_path):
                         (other * 1e-12, load),
                         [".meas tran tf trig v(xn) val=0.96 fall=1 targ v(xn) val=0.24 fall=1"], window=8e-9)
             transitions[(b, other)] = simulate(tmp_path, f"transition_b{int(b > 0)}_{other:g}", text)["tf"]
-    table = bilinear(slews, loads, values, 0.9, 0.14)
+    table = grid.bilinear(slews, loads, values, 0.9, 0.14)
     assert transitions[(VDD, loads[0])] > 1.2 * transitions[(0, loads[0])]
     assert table == pytest.approx(max(transitions.values()) * 1e9, rel=0.05)
 

@@ -71,12 +71,6 @@ def test_worst_of_no_state_fails():
 
 # -- Liberty -------------------------------------------------------------------
 
-def test_bilinear_at_a_point_and_between_points():
-    values = [[1.0, 2.0], [3.0, 4.0]]
-    assert single_edges.bilinear([0.1, 0.2], [1.0, 2.0], values, 0.1, 2.0) == pytest.approx(2.0)
-    assert single_edges.bilinear([0.1, 0.2], [1.0, 2.0], values, 0.15, 1.5) == pytest.approx(2.5)
-
-
 def test_a_point_outside_the_table_fails():
     with pytest.raises(BenchError, match="outside"):
         single_edges.bilinear([0.1, 0.2], [1.0, 2.0], [[1.0, 2.0], [3.0, 4.0]], 0.3, 1.0)

@@ -172,8 +172,6 @@ class Characteriser:
     def assignments(self, output, load):
         return list(dict.fromkeys(self.assignment(output, load, others) for others in self.other_ends(output)))
 
-    def combo_label(self, output, loads):
-        return " ".join(f"{name}={load:g}" for name, load in zip(self.cell.outputs, loads) if name != output)
 
     # -- Submitting ------------------------------------------------------------
 
@@ -413,7 +411,7 @@ class Characteriser:
                             stimulus = self.stimulus(arc.input, state)
                             for others in self.other_ends(arc.output):
                                 loads = {load: self.assignment(arc.output, load, others) for load in arc.loads}
-                                label = " ".join([state.label, self.combo_label(arc.output, loads[arc.loads[-1]])])
+                                label = " ".join([state.label, *(f"{name}={load:g}" for name, load in others.items())])
                                 per_state[label] = arc_table(result.points, stimulus, arc.output, rising, quantity,
                                                              arc.slews, loads, self.where(result))
                         table, sources = merge_states(per_state)

@@ -45,6 +45,18 @@ def interpolate(x0, y0, x1, y1, x):
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 
+def bilinear(index_1, index_2, values, x, y):
+    # values[i][j] at index_1[i], index_2[j], read between points as OpenSTA does
+    if not (index_1[0] <= x <= index_1[-1] and index_2[0] <= y <= index_2[-1]):
+        raise GridError(f"point ({x}, {y}) lies outside the table")
+    i = next(k for k in range(len(index_1) - 1) if index_1[k] <= x <= index_1[k + 1])
+    j = next(k for k in range(len(index_2) - 1) if index_2[k] <= y <= index_2[k + 1])
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
 def bends_along(index, values, relative=ARC_RELATIVE, absolute=ARC_ABSOLUTE_NS):
     if len(index) != len(values):
         raise GridError(f"{len(values)} values for an index of {len(index)}")
