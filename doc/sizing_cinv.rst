@@ -593,8 +593,50 @@ zc_cinv_2 and gave an area of 12.701 um2 and 2.80 fF of wiring.
 5 Against the kit
 -----------------
 
-The comparison of the drawn cell's arcs with sg13g2_inv_2 and sg13g2_buf_2 comes with the
-characterisation of the redrawn cell.
+The drawn cell was characterised by ``python3 -m zc.char zc_xnxo2_1 zc_cinv_2 zc_fa20c_1 --workers
+7`` on its extracted netlist. The table compares the arc from CIN_N to COUT with the same input
+edge of the kit's inverter of drive 2, and the arc from CIN_N to COUT_N with its buffer of drive 2,
+at an input transition of 0.0966 ns and 50.75 fF, a point of zc_cinv_2's own load index. Each
+figure is the output's delay as the committed Liberty gives it, and the kit's values are
+interpolated linearly between its 46.8 and 78 fF points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 14 14 14 14
+
+   * - Cell and output
+     - Width
+     - Rise typ (ps)
+     - Fall typ (ps)
+     - Rise slow (ps)
+     - Fall slow (ps)
+   * - zc_cinv_2, COUT
+     - 7 sites, 3.36 um
+     - 120.0
+     - 106.6
+     - 166.4
+     - 149.7
+   * - sg13g2_inv_2, Y
+     - 4 sites, 1.92 um
+     - 132.4
+     - 122.0
+     - 179.6
+     - 168.5
+   * - zc_cinv_2, COUT_N
+     - 7 sites, 3.36 um
+     - 151.3
+     - 146.2
+     - 218.8
+     - 214.4
+   * - sg13g2_buf_2, X
+     - 5 sites, 2.40 um
+     - 170.3
+     - 164.6
+     - 246.7
+     - 239.0
+
+zc_cinv_2 holds both the inverted and the restored carry in seven sites, where an inverter and a
+buffer of the kit take nine.
 
 6 Reproduction
 --------------
