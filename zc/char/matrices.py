@@ -13,7 +13,7 @@ from pathlib import Path
 
 from zc import truth
 from zc.char.corners import CornerError, pick_corners, read_corners
-from zc.char.decks import Deck, pwl
+from zc.char.decks import Deck, pwl, volts
 from zc.char.grid import DELAY_SHARE, SLEWS_NS, full_ramp
 from zc.char.logs import LogError, parse_log
 from zc.char.runs import Pool, RunError
@@ -194,13 +194,11 @@ def netlist_ports(path, name):
 
 def wave(cell, plan, pin, before, after):
     position = cell.inputs.index(pin)
-    old = vector_bits(cell, before)[position]
-    new = vector_bits(cell, after)[position]
-    vdd = number(plan.corner.vdd)
+    old = volts(vector_bits(cell, before)[position], plan.corner.vdd)
+    new = volts(vector_bits(cell, after)[position], plan.corner.vdd)
     if old == new:
-        return [("0", vdd if old else "0")]
-    return [("0", vdd if old else "0"), (number(plan.edge_start), vdd if old else "0"),
-            (number(plan.edge_start + plan.ramp_ns), vdd if new else "0")]
+        return [("0", old)]
+    return [("0", old), (number(plan.edge_start), old), (number(plan.edge_start + plan.ramp_ns), new)]
 
 
 def mark_times(plan):
@@ -250,11 +248,13 @@ def walk_deck(plan):
         "",
     ]
 
+    # every pair has the same ramp, so the same breakpoints
     start = number(plan.edge_start)
+    marks = pwl("vmark", [("0", "0")] + [(time, "0") for time in mark_times(plan)])
     for step, (before, after) in enumerate(plan.pairs):
         for pin in cell.inputs:
             deck.control.append(pwl(f"v{pin.lower()}", wave(cell, plan, pin, before, after)))
-        deck.control.append(pwl("vmark", [("0", "0")] + [(time, "0") for time in mark_times(plan)]))
+        deck.control.append(marks)
         deck.control.append(f"tran {number(STEP_NS)}n {number(plan.end + TAIL_NS)}n 0 {number(MAX_STEP_NS)}n")
 
         # delay of every output that the pair switches
